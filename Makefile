@@ -7,13 +7,23 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
-PYTHON ?= python3
+# the project's Python, with what requirements.txt names; signoff's post commands call it too
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+BASE_PYTHON ?= /usr/bin/python3
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists test pytest signoff pending clean
+.PHONY: all netlists venv test pytest signoff pending clean
 
-all: netlists
+all: netlists venv
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -28,10 +38,10 @@ build/netlist/%.spice: design/cells/%.sch design/cells/%.sym
 
 test: pytest signoff pending
 
-pytest:
+pytest: netlists venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists venv
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

@@ -54,9 +54,9 @@ def figures(frequency, zt, midband):
             f"(sweep ends at {frequency[-1]:.4g} Hz)"
         )
 
-    # peaking is never negative because the midband value itself is a candidate
-    above = magnitude_db[frequency >= midband]
-    peaking = worst(np.append(above, reference_db), "largest") - reference_db
+    # peaking over the whole sweep: a rise below midband is a long tail of intersymbol
+    # interference, as harmful as one above it
+    peaking = worst(np.append(magnitude_db, reference_db), "largest") - reference_db
 
     return {
         "zt_dbohm": reference_db,

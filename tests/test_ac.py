@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from rawwriter import log_sweep, write_raw
@@ -57,7 +58,9 @@ def test_band_pass_edges(tmp_path, measure, f_low, f_high):
     assert result.figures["zt_dbohm"] == pytest.approx(20 * math.log10(reference), abs=0.01)
     assert result.figures["f_low_khz"] == pytest.approx(corner(response, reference, 1e3, MIDBAND) / 1e3, rel=0.005)
     assert result.figures["f_high_ghz"] == pytest.approx(corner(response, reference, MIDBAND, 100e9) / 1e9, rel=0.005)
-    assert 0.0 <= result.figures["peaking_db"] < 0.01
+    # a first-order band-pass peaks at the centre of its band, which 100 MHz need not be
+    centre = math.sqrt(f_low * f_high)
+    assert result.figures["peaking_db"] == pytest.approx(20 * math.log10(abs(response(centre)) / reference), abs=0.01)
     assert result.figures["light_500mvpp_ua"] == pytest.approx(0.5 / reference * 1e6, rel=1e-3)
 
 
@@ -122,6 +125,27 @@ def test_second_order_peaking(tmp_path, measure):
     b = 2 - 1 / q**2
     u = math.sqrt((b + math.sqrt(b**2 + 4)) / 2)
     assert result.figures["f_high_ghz"] == pytest.approx(u * f0 / 1e9, rel=0.01)
+
+
+def resonance(frequency, f0, q):
+    """A band-pass bump of unit height at f0 over a flat unit response."""
+    u = 1j * frequency / f0
+    return 1 + (u / q) / (1 + u / q + u**2)
+
+
+@pytest.mark.parametrize("f0", [150e3, 500e6])
+def test_peaking_below_and_above_midband(tmp_path, measure, f0):
+    # the same bump, 20*log10(1.3) = 2.28 dB, once below and once above midband
+    frequency = log_sweep(1e3, 100e9, 200)
+    zt = band_pass(frequency, 2e3, 10e3, 20e9) * (1 + 0.3 * (resonance(frequency, f0, 2.0) - 1))
+    write_zt(tmp_path, frequency, zt)
+
+    result = measure("ac", tmp_path)
+
+    response = np.abs(zt)
+    reference = abs(band_pass(MIDBAND, 2e3, 10e3, 20e9) * (1 + 0.3 * (resonance(MIDBAND, f0, 2.0) - 1)))
+    assert result.figures["peaking_db"] == pytest.approx(20 * math.log10(response.max() / reference), abs=0.02)
+    assert result.figures["peaking_db"] == pytest.approx(2.28, abs=0.1)
 
 
 def test_midband_option(tmp_path, measure):

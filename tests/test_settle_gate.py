@@ -28,6 +28,8 @@ def project(tmp_path_factory):
     for name in COPIED:
         shutil.copytree(ROOT / name, copy / name)
     shutil.copytree(netlists, copy / "build" / "netlist")
+    # the posts run the project's Python from build/venv
+    (copy / "build" / "venv").symlink_to(ROOT / "build" / "venv")
     return copy
 
 

@@ -17,10 +17,10 @@ C {sg13g2_pr/rppd.sym} 20 0 0 0 {name=RD1 w=4e-6 l=5.75e-6 model=rppd body=vss s
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=out_sig}
 T {RD ~390 Ohm, 4 um wide for 2.3 mA} 80 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 160 0 0 {name=RF1 w=4e-6 l=5.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 160 0 0 {name=RF1 w=4e-6 l=8.26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 130 0 0 {name=l3 lab=out_sig}
 C {lab_pin.sym} 300 190 0 1 {name=l4 lab=fbin}
-T {Rf ~400 Ohm sets Zt, fbin opens the loop} 360 120 0 0 0.2 0.2 {}
+T {Rf ~560 Ohm sets Zt, fbin opens the loop. 1.4x the first cut: less Rf noise and level-shift current} 360 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1A l=0.13u w=10u ng=2 m=15 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=out_sig}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=iin}
@@ -83,10 +83,10 @@ C {sg13g2_pr/rppd.sym} 20 900 0 0 {name=RD2 w=4e-6 l=5.75e-6 model=rppd body=vss
 C {lab_pin.sym} 20 870 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 20 930 0 1 {name=l38 lab=out_ref}
 T {RD ~390 Ohm, 4 um wide for 2.3 mA} 80 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 1060 0 0 {name=RF2 w=4e-6 l=5.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 1060 0 0 {name=RF2 w=4e-6 l=8.26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1030 0 0 {name=l39 lab=out_ref}
 C {lab_pin.sym} 300 1090 0 1 {name=l40 lab=fbref}
-T {Rf ~400 Ohm sets Zt, fbin opens the loop} 360 1020 0 0 0.2 0.2 {}
+T {Rf ~560 Ohm sets Zt, fbin opens the loop. 1.4x the first cut: less Rf noise and level-shift current} 360 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=M6A l=0.13u w=10u ng=2 m=15 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l41 lab=out_ref}
 C {lab_pin.sym} -20 1100 0 0 {name=l42 lab=iref}
