@@ -70,7 +70,7 @@ Run the tests (pytest on the measurement code, then `signoff run` on every confi
 
     make test
 
-`make` alone netlists the xschem cells into `build/netlist/`. One bench at one corner, while designing:
+`make` alone netlists the xschem cells into `build/netlist/` and builds the project's Python environment in `build/venv` (numpy, spicelib and pytest from `requirements.txt`). The measurement posts of every signoff configuration call `build/venv/bin/python` directly, so nothing has to be activated or put on PATH, in a new shell either. One bench at one corner, while designing:
 
     signoff sim signoff/malift.toml ac --corner tt
 
