@@ -11,12 +11,15 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 BASE_PYTHON ?= /usr/bin/python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# has the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test pytest signoff pending clean
+.PHONY: all netlists venv layout picture test pytest signoff pending clean
 
-all: netlists venv
+all: netlists venv layout
 
 venv: $(VENV)/installed
 
@@ -35,6 +38,21 @@ build/netlist/%.spice: design/cells/%.sch design/cells/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/netlist -N $*.spice $*.sch >/dev/null 2>&1
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "no netlist for $*"; rm -f $@; exit 1; }
+
+layout: build/gds/tia_pair.gds
+
+# Magic's GDS lacks the resistor marker layers, so the signed-off GDS is the fixed copy
+build/gds/tia_pair.gds: layout/tia_pair.tcl layout/fix_gds.py
+	@mkdir -p build/gds
+	@rm -f build/gds/tia_pair_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_pair.tcl < /dev/null > build/gds/tia_pair.magic.log 2>&1
+	@test -s build/gds/tia_pair_magic.gds || { tail build/gds/tia_pair.magic.log; exit 1; }
+	$(PYTHON_EXE) layout/fix_gds.py build/gds/tia_pair_magic.gds $@
+
+picture: doc/tia_pair_layout.png
+
+doc/tia_pair_layout.png: build/gds/tia_pair.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 test: pytest signoff pending
 
