@@ -26,6 +26,7 @@ set gap 0.6                  ;# ring to ring within a row
 set well_gap 1.5             ;# NMOS ring to PMOS ring
 set row_gap 1.7
 set trunk 0.6                ;# signal wire width on Metal4
+set via_cover 40             ;# percent of each strip under Metal2
 
 # HELPERS
 proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -46,12 +47,20 @@ proc mos_width {nf} { return [expr {0.51 * $nf + 1.32}] }
 proc res_width {w} { return [expr {$w + 1.42}] }
 
 # MOS with guard ring, gates joined; returns its left edge in u
-proc mos {name type nf uc y} {
-    global wf lmos side
+# Metal2 covers the lower part of the source strips and the upper part of the drain
+# strips only, to keep drain to source coupling low; order flips this, dummy drops the drains
+proc mos {name type nf uc y {order normal}} {
+    global wf lmos side via_cover
     set half [expr {(0.51 * $nf + 1.02) / 2.0}]
     set x0 [snap [expr {$side * $uc - $half}]]
     box values $x0 $y $x0 $y
-    magic::gencell sg13g2::$type $name w $wf l $lmos nf $nf guard 1 conn_gates 1
+    switch $order {
+        normal  { set source +$via_cover; set drain -$via_cover }
+        flipped { set source -$via_cover; set drain +$via_cover }
+        dummy   { set source +$via_cover; set drain +$via_cover }
+    }
+    magic::gencell sg13g2::$type $name w $wf l $lmos nf $nf guard 1 conn_gates 1 \
+        viasrc $source viadrn $drain
     return [expr {$uc - $half}]
 }
 
@@ -77,8 +86,8 @@ proc band {which y} {
     global wf
     switch $which {
         bottom { return [list [expr {$y + 0.12}] [expr {$y + 0.62}]] }
-        source { return [list [expr {$y + 1.2}] [expr {$y + $wf / 2 - 0.4}]] }
-        drain  { return [list [expr {$y + $wf / 2 + 0.8}] [expr {$y + $wf - 0.2}]] }
+        source { return [list [expr {$y + 1.2}] [expr {$y + 0.42 * $wf}]] }
+        drain  { return [list [expr {$y + 0.72 * $wf}] [expr {$y + $wf}]] }
         top    { return [list [expr {$y + $wf + 0.56}] [expr {$y + $wf + 1.06}]] }
     }
 }
@@ -263,7 +272,7 @@ foreach side {-1 1} tag {sig ref} {
         incr i
     }
     set uc [expr {$dummy_u + [mos_width $dummy_nf] / 2.0}]
-    mos DUM_$tag sg13_lv_nmos $dummy_nf $uc $y1
+    mos DUM_$tag sg13_lv_nmos $dummy_nf $uc $y1 dummy
     strip_vias [expr {$dummy_u + 0.15}] $dummy_nf 0 source $y1
     strip_vias [expr {$dummy_u + 0.15}] $dummy_nf 1 source $y1
     gate_vias [expr {$dummy_u + 0.15}] $dummy_nf bottom $y1
@@ -275,7 +284,7 @@ foreach side {-1 1} tag {sig ref} {
     gate_vias [expr {$m2_u + 0.15}] $m2_nf top $y1
 
     # M3 has its drain strips on the source band (vdd) and its source on the drain band (peak)
-    mos $dev(m3) sg13_lv_nmos $m3_nf [expr {$m3_u + [mos_width $m3_nf] / 2.0}] $y1
+    mos $dev(m3) sg13_lv_nmos $m3_nf [expr {$m3_u + [mos_width $m3_nf] / 2.0}] $y1 flipped
     strip_vias [expr {$m3_u + 0.15}] $m3_nf 0 source $y1
     strip_vias [expr {$m3_u + 0.15}] $m3_nf 1 drain $y1
     gate_vias [expr {$m3_u + 0.15}] $m3_nf top $y1
