@@ -26,6 +26,8 @@ set gap 0.6                  ;# ring to ring within a row
 set well_gap 1.5             ;# NMOS ring to PMOS ring
 set row_gap 1.7
 set trunk 0.6                ;# signal wire width on Metal4
+set supply_width 4.6         ;# Metal4 supply wires, about 1 um per mA
+set out_width 2.0            ;# out carries the 2.3 mA of RD
 set via_cover 40             ;# percent of each strip under Metal2
 
 # HELPERS
@@ -44,7 +46,8 @@ proc urect {layer u1 y1 u2 y2} {
 }
 
 proc mos_width {nf} { return [expr {0.51 * $nf + 1.32}] }
-proc res_width {w} { return [expr {$w + 1.42}] }
+proc res_width {w} { return [expr {$w + 0.36}] }
+proc res_height {l} { return [expr {$l + 1.22}] }
 
 # MOS with guard ring, gates joined; returns its left edge in u
 # Metal2 covers the lower part of the source strips and the upper part of the drain
@@ -66,10 +69,10 @@ proc mos {name type nf uc y {order normal}} {
 
 proc res {name type w l uc y} {
     global side
-    set half [expr {($w + 1.12) / 2.0}]
+    set half [expr {$w / 2.0}]
     set x0 [snap [expr {$side * $uc - $half}]]
     box values $x0 $y $x0 $y
-    magic::gencell sg13g2::$type $name w $w l $l bar 0
+    magic::gencell sg13g2::$type $name w $w l $l bar 0 guard 0
     return [expr {$uc - $half}]
 }
 
@@ -149,9 +152,24 @@ proc head_stack {u yh {up 1}} {
     }
 }
 
+# wide Via2 and Via3 across a resistor head, for its DC current
+proc head_bar {u yh half up} {
+    urect metal3 [expr {$u - $half - 0.1}] [expr {$yh - 0.1}] [expr {$u + $half + 0.1}] [expr {$yh + 0.5}]
+    urect via2 [expr {$u - $half}] [expr {$yh + 0.085}] [expr {$u + $half}] [expr {$yh + 0.285}]
+    urect via3 [expr {$u - $up}] [expr {$yh + 0.085}] [expr {$u + $up}] [expr {$yh + 0.285}]
+}
+
+# Metal4 piece on a band, stacked up to a Metal5 plate above it
+proc feed {u1 u2 which y} {
+    lassign [band $which $y] y1 y2
+    urect metal4 $u1 $y1 $u2 $y2
+    urect via3 [expr {$u1 + 0.2}] [expr {$y1 + 0.1}] [expr {$u2 - 0.2}] [expr {$y2 - 0.1}]
+    urect via4 [expr {$u1 + 0.2}] [expr {$y1 + 0.1}] [expr {$u2 - 0.2}] [expr {$y2 - 0.1}]
+}
+
 # resistor heads: bottom and top Metal2 bars start at these heights
-proc head_bottom {y} { return [expr {$y + 0.565}] }
-proc head_top {y l} { return [expr {$y + $l + 1.045}] }
+proc head_bottom {y} { return [expr {$y + 0.005}] }
+proc head_top {y l} { return [expr {$y + $l + 0.485}] }
 
 # Metal4 to Metal3 jog at height yj
 proc jog {u1 u2 yj} {
@@ -213,12 +231,12 @@ set cd_u [expr {$rb_end + 0.6}]
 set cd_end [expr {$cd_u + $cd_w + 1.2}]
 
 # wires on Metal4
-set t_vss [expr {$axis + 1.35}]
+set t_vss [expr {$axis + 2.3}]
 set t_load [expr {$m5_u + 5.5}]
 set t_invert [expr {$m5_u + 8.5}]
 set t_out [expr {$m4_u + 3.2}]
 set t_drive [expr {$m4_u + 11.5}]
-set t_vdd4 [expr {$m4_u + 14.0}]
+set t_vdd4 [expr {$m4_u + 7.5}]
 set t_iin [expr {$rb_u + [res_width $rb_w] / 2.0}]
 set t_cdvss [expr {$cd_u + ($cd_w + 1.2) / 2.0}]
 set t_peak [expr {$m2_u + [mos_width $m2_nf] / 2.0}]
@@ -226,15 +244,15 @@ set t_gate [expr {$row1_end + 0.5}]
 set t_vdd3 [expr {$row1_end + 3.5}]
 
 # row 3: resistors
-set y3 [expr {max($y2 + $rb_l + 2.13, $cd_w + 1.2 + $y2) + $row_gap}]
+set y3 [expr {max($y2 + [res_height $rb_l], $cd_w + 1.2 + $y2) + $row_gap}]
 set r5_uc [expr {$axis + 0.5 + [res_width $r5_w] / 2.0}]
 set rf_uc $t_out
 set r3_uc [expr {$t_gate + 0.7}]
-set rd_y [expr {$y3 + $rf_l + 2.13 + 0.5}]
-set row3_top [expr {$rd_y + $rd_l + 2.13}]
+set rd_y [expr {$y3 + [res_height $rf_l] + 0.5}]
+set row3_top [expr {$rd_y + [res_height $rd_l]}]
 
 # supply rail, jogs and capacitors
-set vdd_rail [list [expr {$row3_top + 0.8}] [expr {$row3_top + 5.8}]]
+set vdd_rail [list [expr {$row3_top + 0.8}] [expr {$row3_top + 10.8}]]
 set jog_y [expr {[lindex $vdd_rail 1] + 0.8}]
 set y4 [expr {$jog_y + 4 * 0.9 + 6.0}]
 set cc_uc [expr {$axis + 0.5 + ($cc_w + 1.2) / 2.0}]
@@ -243,7 +261,7 @@ set c3_uc [expr {$c5_uc + ($c5_w + 1.2) / 2.0 + 2.0 + ($c3_w + 1.2) / 2.0}]
 set c5_left [expr {$c5_uc - ($c5_w + 1.2) / 2.0}]
 set c3_left [expr {$c3_uc - ($c3_w + 1.2) / 2.0}]
 set c3_right [expr {$c3_uc + ($c3_w + 1.2) / 2.0}]
-set rail_bottom [list [expr {$y1 - 7.0}] [expr {$y1 - 1.0}]]
+set rail_bottom [list [expr {$y1 - 11.0}] [expr {$y1 - 1.0}]]
 
 cellname create tia_pair
 load tia_pair
@@ -321,7 +339,24 @@ foreach side {-1 1} tag {sig ref} {
     strap top $y2 $m4_u [expr {$t_peak + 0.3}]
     strap drain $y2 $m5_u [expr {$m4_end - 0.3}]
     strap source $y2 [expr {-$m5_u}] [expr {$m5_u + [mos_width $m5_nf] - 0.3}]
-    strap source $y2 [expr {$m4_u - 0.9}] [expr {$t_vdd4 + 1.5}]
+    strap source $y2 [expr {$m4_u - 0.9}] [expr {$m4_end - 0.3}]
+
+    # Metal5 plates carry the M4 and M5 currents along the row; gaps are left over out
+    set m5_end [expr {$m5_u + [mos_width $m5_nf]}]
+    set out_gap [expr {$out_width / 2.0 + 0.8}]
+    set vss_end [expr {$t_vss + $supply_width / 2.0}]
+    urect metal5 $m5_u [expr {$y2 - 0.3}] [expr {$m5_end - 0.3}] [expr {$y2 + 2.5}]
+    feed [expr {$vss_end + 0.6}] [expr {$m5_end - 0.3}] source $y2
+    urect via4 [expr {$t_vss - 1.0}] [expr {$y2 + 1.3}] [expr {$t_vss + 1.0}] [expr {$y2 + 0.42 * $wf - 0.1}]
+    urect metal5 [expr {$m4_u - 0.9}] [expr {$y2 - 0.3}] [expr {$t_out - $out_gap}] [expr {$y2 + 2.5}]
+    urect metal5 [expr {$t_out + $out_gap}] [expr {$y2 - 0.3}] [expr {$m4_end - 0.3}] [expr {$y2 + 2.5}]
+    feed [expr {$m4_u - 0.9}] [expr {$t_out - $out_gap}] source $y2
+    feed [expr {$t_out + $out_gap}] [expr {$t_drive - 0.8}] source $y2
+    feed [expr {$t_drive + 0.8}] [expr {$m4_end - 0.3}] source $y2
+    urect metal5 [expr {$vss_end + 0.6}] [expr {$y2 + 3.0}] [expr {$t_out - $out_gap}] [expr {$y2 + $wf + 1.3}]
+    urect metal5 [expr {$t_out + $out_gap}] [expr {$y2 + 3.0}] [expr {$m4_end - 0.3}] [expr {$y2 + $wf + 1.3}]
+    feed [expr {$vss_end + 0.6}] [expr {$t_out - $out_gap}] drain $y2
+    feed [expr {$t_drive + 0.8}] [expr {$m4_end - 0.3}] drain $y2
     ring_bridge [expr {-$m5_u}] $m5_u $y2
 
     # PMOS ring to vdd through a stub into the well gap
@@ -364,8 +399,9 @@ foreach side {-1 1} tag {sig ref} {
     res $dev(r3) rppd $r3_w $r3_l $r3_uc $y3
 
     # feedback resistor: out on its top head, the feedback port on its bottom head
-    head_stack $t_out [head_top $y3 $rf_l]
-    head_stack $t_out [head_bottom $rd_y]
+    set out_via [expr {$out_width / 2.0 - 0.2}]
+    head_bar $t_out [head_top $y3 $rf_l] [expr {$rf_w / 2.0 - 0.3}] $out_via
+    head_bar $t_out [head_bottom $rd_y] [expr {$rd_w / 2.0 - 0.3}] $out_via
     set fb_y [head_bottom $y3]
     urect metal3 [expr {$t_out - 0.3}] [expr {$fb_y - 0.1}] [expr {$t_out + 0.3}] [expr {$fb_y + 0.5}]
     urect via2 [expr {$t_out - 0.15}] [expr {$fb_y + 0.085}] [expr {$t_out + 0.15}] [expr {$fb_y + 0.285}]
@@ -373,21 +409,21 @@ foreach side {-1 1} tag {sig ref} {
 
     # WIRES
     # vss: row 1 source band, row 2 M5 source band, C5 bottom plate
-    wire $t_vss [lindex $rail_bottom 0] [expr {$jog_y + 0.6}] 2.7
+    wire $t_vss [lindex $rail_bottom 0] [expr {$jog_y + 0.6}] $supply_width
     foreach b [list [band source $y1] [band source $y2]] {
-        drop $t_vss [expr {[lindex $b 0] + 0.1}] [expr {[lindex $b 1] - 0.1}] 2.0
+        drop $t_vss [expr {[lindex $b 0] + 0.1}] [expr {[lindex $b 1] - 0.1}] [expr {$supply_width - 0.6}]
     }
-    foreach u0 [list [expr {$t_vss + 3.0}] [lindex $unit_u 1] [lindex $unit_u 2] [lindex $unit_u 4] [lindex $unit_u 5] $m2_u] {
+    foreach u0 [list [lindex $unit_u 1] [lindex $unit_u 2] [lindex $unit_u 4] [lindex $unit_u 5] $m2_u] {
         set us [expr {$u0 + 1.0}]
         wire $us [lindex $rail_bottom 0] [lindex [band source $y1] 1] 1.2
         drop $us [expr {[lindex [band source $y1] 0] + 0.1}] [expr {[lindex [band source $y1] 1] - 0.1}] 0.8
         drop $us [expr {[lindex $rail_bottom 0] + 0.5}] [expr {[lindex $rail_bottom 1] - 0.5}] 0.8
     }
-    drop $t_vss [expr {[lindex $rail_bottom 0] + 0.5}] [expr {[lindex $rail_bottom 1] - 0.5}] 2.0
+    drop $t_vss [expr {[lindex $rail_bottom 0] + 0.5}] [expr {[lindex $rail_bottom 1] - 0.5}] [expr {$supply_width - 0.6}]
 
     # out: core drains to RF and RD
-    wire $t_out [lindex [band drain $y1] 0] [expr {[head_bottom $rd_y] + 0.6}]
-    drop $t_out [expr {[lindex [band drain $y1] 0] + 0.1}] [expr {[lindex [band drain $y1] 1] - 0.1}]
+    wire $t_out [lindex [band drain $y1] 0] [expr {[head_bottom $rd_y] + 0.6}] $out_width
+    drop $t_out [expr {[lindex [band drain $y1] 0] + 0.1}] [expr {[lindex [band drain $y1] 1] - 0.1}] [expr {$out_width - 0.4}]
     port_label $out metal4 $t_out [expr {$y2 + 6.0}]
 
     # drive: B-unit gates, RB, CC top plate
@@ -415,17 +451,16 @@ foreach side {-1 1} tag {sig ref} {
     head_stack $t_gate [head_bottom $y3]
 
     # vdd: M3 drains, R3 top, M4 sources and well, RD top
-    wire $t_vdd3 [lindex [band source $y1] 0] [lindex $vdd_rail 1] 1.0
+    wire $t_vdd3 [lindex [band source $y1] 0] [lindex $vdd_rail 1] 1.5
     drop $t_vdd3 [expr {[lindex [band source $y1] 0] + 0.1}] [expr {[lindex [band source $y1] 1] - 0.1}]
-    head_stack $t_vdd3 [head_top $y3 $r3_l]
-    urect via4 [expr {$t_vdd3 - 0.3}] [expr {[lindex $vdd_rail 0] + 0.5}] [expr {$t_vdd3 + 0.3}] [expr {[lindex $vdd_rail 1] - 0.5}]
-    wire $t_vdd4 [lindex [band source $y2] 0] [lindex $vdd_rail 1] 3.0
-    drop $t_vdd4 [expr {[lindex [band source $y2] 0] + 0.1}] [expr {[lindex [band source $y2] 1] - 0.1}] 2.4
-    urect via4 [expr {$t_vdd4 - 1.2}] [expr {[lindex $vdd_rail 0] + 0.5}] [expr {$t_vdd4 + 1.2}] [expr {[lindex $vdd_rail 1] - 0.5}]
-    set rd_vdd [expr {$t_out + 1.3}]
-    head_stack $rd_vdd [head_top $rd_y $rd_l]
-    wire $rd_vdd [head_top $rd_y $rd_l] [lindex $vdd_rail 1] 1.0
-    urect via4 [expr {$rd_vdd - 0.3}] [expr {[lindex $vdd_rail 0] + 0.5}] [expr {$rd_vdd + 0.3}] [expr {[lindex $vdd_rail 1] - 0.5}]
+    head_bar $t_vdd3 [head_top $y3 $r3_l] 0.45 0.45
+    urect via4 [expr {$t_vdd3 - 0.55}] [expr {[lindex $vdd_rail 0] + 0.5}] [expr {$t_vdd3 + 0.55}] [expr {[lindex $vdd_rail 1] - 0.5}]
+    wire $t_vdd4 [expr {$y2 + 1.2}] [lindex $vdd_rail 1] 5.0
+    urect via4 [expr {$t_vdd4 - 2.3}] [expr {[lindex $vdd_rail 0] + 0.5}] [expr {$t_vdd4 + 2.3}] [expr {[lindex $vdd_rail 1] - 0.5}]
+    set rd_half [expr {$rd_w / 2.0 - 0.3}]
+    head_bar $t_out [head_top $rd_y $rd_l] $rd_half $rd_half
+    wire $t_out [head_top $rd_y $rd_l] [lindex $vdd_rail 1] [expr {2.0 * $rd_half + 0.2}]
+    urect via4 [expr {$t_out - $rd_half}] [expr {[lindex $vdd_rail 0] + 0.5}] [expr {$t_out + $rd_half}] [expr {[lindex $vdd_rail 1] - 0.5}]
 
     # CAPACITORS
     cap $dev(cc) $cc_w $cc_uc $y4
