@@ -1,4 +1,7 @@
 MALIFT tia_pair alone: upper corner of the signal TIA, 0.4 pF at its input, followers as loads
+* the followers are loads here, from their schematic, since only tia_pair is drawn
+.include ../build/netlist/follower.spice
+
 xdut iin iin iref iref out_sig out_ref vdd 0 tia_pair
 xfol_sig out_sig fol_sig ib_sig vdd 0 follower
 xfol_ref out_ref fol_ref ib_ref vdd 0 follower
