@@ -59,7 +59,7 @@ test: pytest signoff pending
 pytest: netlists venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists venv
+signoff: netlists venv layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

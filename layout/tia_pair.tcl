@@ -1,5 +1,3 @@
-# Signal and replica TIA drawn as a mirrored pair about x = 0 (signal at x < 0)
-
 # DEVICE SIZES
 set lmos 0.13
 set wf 5.0                   ;# finger width of every transistor (w = 10u, ng = 2)
@@ -49,7 +47,7 @@ proc mos_width {nf} { return [expr {0.51 * $nf + 1.32}] }
 proc res_width {w} { return [expr {$w + 0.36}] }
 proc res_height {l} { return [expr {$l + 1.22}] }
 
-# MOS with guard ring, gates joined; returns its left edge in u
+# MOS with guard ring, gates joined, centred at uc
 # Metal2 covers the lower part of the source strips and the upper part of the drain
 # strips only, to keep drain to source coupling low; order flips this, dummy drops the drains
 proc mos {name type nf uc y {order normal}} {
@@ -64,7 +62,6 @@ proc mos {name type nf uc y {order normal}} {
     }
     magic::gencell sg13g2::$type $name w $wf l $lmos nf $nf guard 1 conn_gates 1 \
         viasrc $source viadrn $drain
-    return [expr {$uc - $half}]
 }
 
 proc res {name type w l uc y} {
@@ -73,7 +70,6 @@ proc res {name type w l uc y} {
     set x0 [snap [expr {$side * $uc - $half}]]
     box values $x0 $y $x0 $y
     magic::gencell sg13g2::$type $name w $w l $l bar 0 guard 0
-    return [expr {$uc - $half}]
 }
 
 proc cap {name w uc y} {
@@ -203,6 +199,7 @@ proc port_label {name layer u y} {
 }
 
 # FLOORPLAN
+# signal half at x < 0, replica half mirrored at x > 0
 set y1 0.0
 set y2 [expr {$y1 + $wf + 1.33 + $row_gap}]
 
@@ -375,7 +372,7 @@ foreach side {-1 1} tag {sig ref} {
     urect metal3 [expr {$t_drive - 0.3}] [expr {$rb_top - 0.1}] [expr {$t_iin + 0.3}] [expr {$rb_top + 0.5}]
     drop $t_drive [expr {$rb_top}] [expr {$rb_top + 0.4}]
 
-    # input: TopMetal1 landing at the same place on both sides, CD under it on the replica side
+    # input: the same TopMetal1 landing on both sides, running onto CD's top plate on the replica side
     set yi [expr {$y2 + 1.5}]
     urect metal5 [expr {$t_iin - 0.8}] $yi [expr {$t_iin + 0.8}] [expr {$yi + 2.8}]
     urect via4 [expr {$t_iin - 0.2}] [expr {$yi + 0.2}] [expr {$t_iin + 0.2}] [expr {$yi + 0.8}]
