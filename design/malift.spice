@@ -16,11 +16,10 @@ xerr outp outn ctrl_amp ib_err vdd vss error_amp
 xbias ibias ib_gm ib_vga1 ib_vga2 ib_buf ib_fol1 ib_fol2 ib_err vref vdd vss bias
 
 * WIRE LOADS
-* 0.1 fF per um of route to vss; estimated route length beside each net
+* 0.1 fF per um of route to vss; estimated route length beside each net. The TIA
+* outputs have none, since the drawn tia_pair holds their wiring.
 cw_iin iin vss 10f            $ 100 um, pad to TIA and steering pair
 cw_iref iref vss 5f           $ 50 um, steering pair to replica TIA
-cw_tia_sig tia_sig vss 2f     $ 20 um
-cw_tia_ref tia_ref vss 2f     $ 20 um
 cw_fol_sig fol_sig vss 8f     $ 80 um, follower to VGA stage 1
 cw_fol_ref fol_ref vss 2f     $ 20 um
 cw_fil_ref fil_ref vss 8f     $ 80 um, filter to VGA stage 1
