@@ -40,6 +40,17 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **Rise below midband.** With any second pole near the offset loop's crossover, the chain's response rises by 1/|1+T| just above the lower corner. It was 4 dB near 250 kHz with the two-stage version and is 0.7 to 1.6 dB near 100 to 200 kHz now. The specification limits peaking above midband only, so this is recorded here and not listed.
 - **Servo setpoint.** Raising the setpoint to 0.28 V lowers the current through Rf and frees headroom for more degeneration, but gained only 0.004 uA of noise at ss_hot and made the ff, 85 C full-light case need more sinking. The setpoint stays at 0.24 V.
 
+## Drawn TIA pair
+
+- **Magic's w is per finger.** The schematic's w is the total width of an instance (w=10u ng=2 means 5 um fingers). Drawing Magic's w = 10 per finger doubled every transistor, which LVS caught, so the script draws 5 um fingers.
+- **Empty EXTBlock.** Magic writes GatPoly only at the resistor heads and the body as PolyRes alone, so an EXTBlock grown from GatPoly and PolyRes came out empty. The GDS fix-up grows EXTBlock from PolyRes alone.
+- **Metal2 under minimum area on rhigh heads.** The heads are 0.36 um wide, so a bare via stack left Metal2 below its minimum area (M2.d). A Metal2 pad was added.
+- **Wiring capacitance on out_sig.** Full-height Metal2 on every transistor strip, the generator's default, put 119 fF on out_sig. Covering only the lower 40% of source strips and the upper 40% of drain strips cut it to 74 fF and raised the TIA's upper corner at tt from 2.55 to 2.62 GHz on its own bench.
+- **Follower as a bench load.** Listing the follower cell with an empty layout in the TIA's analog configuration fails the row ("follower has no layout yet"), so the bench includes the follower's schematic netlist.
+- **Row current in a thin source band.** A 0.9 um Metal3 source band cannot carry the 4.9 mA of M4 and M5. Metal5 plates over the rows, fed by Metal4 pieces, carry it.
+- **Via3 wider than its wire.** A Via3 wider than the 2 um out wire on a resistor head gave M4.b spacing errors, so Via3 is limited to the wire width.
+- **Feed piece drawn backwards.** A feed piece whose computed end fell before its start was drawn as a short piece across the vdd wire and shorted invert to vdd. It was removed.
+
 ## Attempts on rows still unmet
 
 - **Input-referred noise (0.45 uA).** Attempt 1: filters on the steering pair's reference gate, the tail gate, ctrl and the follower's mirror gate, and lower active-inductor gate resistors in the TIA's peaking path: 0.90 to 0.49 uA at tt and 0.51 uA at ss_hot. Attempt 2: 10 pF on the steering tail node and a wider steering pair: 0.509 to 0.507 uA at ss_hot (a setpoint of 0.28 V gave 0.503 uA and was dropped). Attempt 3: more current in the peaking path's second stage and in the follower (0.9 mA, L = 1 um mirror): 0.523 to 0.477 uA at ss_hot, measured with the third VGA rework in place, which had raised it to 0.523 uA. The larger VGA peaking capacitors that then brought the upper corner to 1 GHz widened the noise band, and the closing sign-off run gives 0.495 uA at ss_hot. At ss_hot the TIA's Rf is 21.5% of the output noise power, the steering pair 23.7% and VGA stage 1 22.4%, so each has to give way; the remaining lever is the architecture's split between Rf and the steering pair's DC current.
