@@ -6,16 +6,16 @@ set units 3                  ;# units per half, so nf = 30 for each
 set dummy_nf 2
 set m2_nf 24
 set m3_nf 4
-set m4_nf 28
+set m4_nf 32
 set m5_nf 18
 set rd_w 4.0;  set rd_l 5.75
 set rf_w 4.0;  set rf_l 8.26
-set r3_w 6.0;  set r3_l 3.0
-set r5_w 9.0;  set r5_l 3.0
+set r3_w 6.0;  set r3_l 4.0
+set r5_w 9.0;  set r5_l 4.0
 set rb_w 0.5;  set rb_l 20.0
 set cc_w 40.0
 set c3_w 12.7
-set c5_w 27.5
+set c5_w 25.5
 set cd_w 16.3
 
 # SPACINGS
