@@ -64,7 +64,7 @@ T {active-inductor load to vss 90 um, level ~Vgs, not vdd. Wide so gm5 is high a
 C {sg13g2_pr/rppd.sym} 1020 320 0 0 {name=R5 w=9e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 290 0 0 {name=l31 lab=invert_sig}
 C {lab_pin.sym} 1020 350 0 1 {name=l32 lab=load_sig}
-T {~125 Ohm gate resistor, 9 um wide, 4 um long for more rise at invert once Rf grew. Its noise reaches invert unfiltered, so it stays near a few times 1/gm5} 1080 280 0 0 0.2 0.2 {}
+T {~125 Ohm gate resistor, 9 um wide, lengthened to 4 um for more rise at invert once Rf grew. Its noise reaches invert unfiltered and adds about 0.003 uA at ss_hot} 1080 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=CC1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 170 0 0 {name=l33 lab=drive_sig}
 C {lab_pin.sym} 1400 230 0 1 {name=l34 lab=invert_sig}
@@ -130,7 +130,7 @@ T {active-inductor load to vss 90 um, level ~Vgs, not vdd. Wide so gm10 is high 
 C {sg13g2_pr/rppd.sym} 1020 1220 0 0 {name=R10 w=9e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 1190 0 0 {name=l67 lab=invert_ref}
 C {lab_pin.sym} 1020 1250 0 1 {name=l68 lab=load_ref}
-T {~125 Ohm gate resistor, 9 um wide, 4 um long for more rise at invert once Rf grew. Its noise reaches invert unfiltered, so it stays near a few times 1/gm10} 1080 1180 0 0 0.2 0.2 {}
+T {~125 Ohm gate resistor, 9 um wide, lengthened to 4 um for more rise at invert once Rf grew. Its noise reaches invert unfiltered and adds about 0.003 uA at ss_hot} 1080 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 1100 0 0 {name=CC2 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1070 0 0 {name=l69 lab=drive_ref}
 C {lab_pin.sym} 1400 1130 0 1 {name=l70 lab=invert_ref}
