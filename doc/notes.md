@@ -11,6 +11,7 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **Peaking path current against bandwidth.** Scaling only the first stage of the peaking path did nothing for noise, since the second stage (R5, M4, M5) dominates; the extra current went there. Doubling M2 added about 60 fF at the input and slowed the TIA, and a larger C5 zero to recover it pushed ss_cold peaking past 0.5 dB.
 - **Follower size against the TIA.** A wider follower device loads the TIA output with its gate and n-well (TIA stage 2.58 to 2.23 GHz), and a denser one raises Vsg, so the servo pulls the TIA output down (HD3 -27.6 dBc and 89 mV of Vds at ff_cold). The follower stays at 600 um and about 1.5 uA/um, with 0.9 mA from an L = 1 um mirror and a 3.3 MOhm, 13 kHz gate filter; the mirror's gate leakage through that resistor shifts its gate by 2 to 5 mV at ss_cold and ff_cold.
 - **Follower current source near triode.** With L = 0.13 um the mirror kept 72% of its current at 0.2 V of Vsd at ss_cold, where the follower output must sit near 0.85 V for the VGA input. At L = 0.5 um (360 um wide, diode matched) it kept 92%, and the current mirror at L = 1 um keeps 94%. Filtering the mirror gate removed the 11% of output noise that the diode contributed.
+- **TIA slowed by the longer Rf.** Rf 1.4 times longer met the noise row but took the TIA stage at ss_hot from about 2.49 to 1.98 GHz. The peaking path was resized (M4 160 um, R3 and R5 4 um long, C5 25.5 um), which brought the drawn stage to 2.16 GHz in the chain. A shorter RD (5.0 um) raised the stage to 2.07 GHz but deepened its loss at 1 GHz, so the chain fell from 0.969 to 0.957 GHz, and a wider direct half (M1A 180 um) slowed the stage to 1.82 GHz through its input capacitance. R5 alone at 5 um peaked the stage 0.37 dB, and M4 at 180 um 0.73 dB at ss_cold. The stage gained 15% but the chain only 0.7%, because the VGA stages roll off about 10 dB/GHz near 1 GHz, so the chain's upper corner has to be won in the VGA.
 
 ## VGA stage and output buffer
 
