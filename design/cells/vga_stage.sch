@@ -20,7 +20,7 @@ C {lab_pin.sym} -300 -590 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -300 -530 0 1 {name=l2 sig_type=std_logic lab=outp}
 T {RL1 rppd 4e-6/10e-6
 about 670 Ohm (600 to 730). Sets the gain
-with gm and drops Vsg of MB1 less the shift on RC1, RC2} -260 -580 0 0 0.2 0.2 {}
+with gm. Its drop is Vsg(MB1) - Vgs(MF)} -260 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 -560 0 0 {name=RL2 w=4e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -590 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 -530 0 1 {name=l4 sig_type=std_logic lab=outn}
@@ -42,28 +42,36 @@ C {lab_pin.sym} 920 -560 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {MB2 100u/0.3u ng=10
 matches MB1} 960 -580 0 0 0.2 0.2 {}
 T {COMMON-MODE BIAS OF THE BLEEDERS} -400 -460 0 0 0.25 0.25 {}
-T {The bleeder gates sit on the output common mode shifted down by MS through RC1 and RC2,
-so each bleeder is a current source for the difference and a diode for the common mode.
-The output level then no longer rests on the difference of two mirrored currents,
-which moved it by 0.2 V over corners and pushed the bleeders into triode at ff_cold.} -400 -440 0 0 0.2 0.2 {}
+T {RC1 and RC2 average the outputs on cm and carry no DC current. MF shifts cm down by its own Vgs onto pb,
+so each bleeder is a current source for the difference and a diode for the common mode, and its
+Vsd is Vsg(MB) - Vgs(MF). Both move with threshold over process and temperature. A shift set by a
+sink current through rhigh followed the absolute rhigh value instead and put the bleeders in triode
+at ff, -20 C with high resistors.} -400 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -300 -300 0 0 {name=RC1 w=0.5e-6 l=7.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -330 0 1 {name=l13 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -300 -270 0 1 {name=l14 sig_type=std_logic lab=pb}
+C {lab_pin.sym} -300 -270 0 1 {name=l14 sig_type=std_logic lab=cm}
 T {RC1 rhigh 0.5e-6/7.5e-6
-about 25 kOhm, 4% of the load.
-With MS it shifts pb 0.3 V below the outputs} -260 -320 0 0 0.2 0.2 {}
+about 25 kOhm, 4% of the load} -260 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 100 -300 0 0 {name=RC2 w=0.5e-6 l=7.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -330 0 1 {name=l15 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 100 -270 0 1 {name=l16 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 100 -270 0 1 {name=l16 sig_type=std_logic lab=cm}
 T {RC2 rhigh 0.5e-6/7.5e-6
 matches RC1} 140 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=MS l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -330 0 1 {name=l17 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 480 -300 0 0 {name=l18 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 520 -270 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 -300 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {MS 10u/0.5u ng=1
-half of MR, about 25 uA} 560 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=MF l=0.13u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -330 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 -300 0 0 {name=l70 sig_type=std_logic lab=cm}
+C {lab_pin.sym} 520 -270 0 1 {name=l71 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 520 -300 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {MF 100u/0.13u ng=10
+0.05 uA/um, just under threshold, so its Vgs
+stays below the bleeder threshold by 0.07 to 0.1 V} 560 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MS l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -330 0 1 {name=l17 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 880 -300 0 0 {name=l18 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 920 -270 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 -300 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {MS 2u/0.5u ng=1
+MR/10, about 5 uA for MF} 960 -320 0 0 0.2 0.2 {}
 T {CROSS-COUPLED PEAKING BLEEDERS} -400 -160 0 0 0.25 0.25 {}
 T {Each gate follows the opposite output above about 1 GHz, so the pair adds a negative
 conductance there and acts as shunt peaking. At DC the gates sit on pb.} -400 -140 0 0 0.2 0.2 {}
