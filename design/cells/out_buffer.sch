@@ -19,7 +19,7 @@ C {lab_pin.sym} -220 -300 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -180 -270 0 1 {name=l3 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -180 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {MF1 240u/0.13u ng=24
-6 uA/um, wide for a low Vgs so the
+4 uA/um, wide for a low Vgs so the
 output stays near 0.25 V at ss_cold} -140 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MF2 l=0.13u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 1 {name=l5 sig_type=std_logic lab=vdd}
@@ -35,8 +35,8 @@ C {lab_pin.sym} -220 0 0 0 {name=l10 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -180 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {MS1 640u/0.5u ng=32
-32 x MR, 1.5 mA. L = 0.5 um for output
-resistance, 2.3 uA/um for Vds at the peak} -140 -20 0 0 0.25 0.25 {}
+about 1 mA. L = 0.5 um for output
+resistance, 1.6 uA/um for Vds at the peak} -140 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MS2 l=0.5u w=640u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l13 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 280 0 0 0 {name=l14 sig_type=std_logic lab=ib}
@@ -44,13 +44,15 @@ C {lab_pin.sym} 320 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {MS2 640u/0.5u ng=32
 matches MS1} 360 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MR l=0.5u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MR l=0.5u w=29u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l17 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 820 30 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {MR 20u/0.5u ng=1
-diode for the 50 uA from ib} 860 -20 0 0 0.25 0.25 {}
+T {MR 29u/0.5u ng=1
+diode for the 50 uA from ib. Sinks at
+22 x MR, about 1 mA, lower the Vgs of
+MF1 and the Vdsat of MS1 for headroom at 1.08 V} 860 -20 0 0 0.25 0.25 {}
 T {DC LEVELS (1.08 V at ss_cold and ss_hot, 1.2 V at tt)
 inp, inn    ~0.80 V at 1.08 V, 0.92 V at tt (VGA stage 2 outputs)
 outp, outn  ~0.25 V at ss_cold, 0.30 V at ss_hot, 0.40 V at tt

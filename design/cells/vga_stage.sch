@@ -57,21 +57,24 @@ C {lab_pin.sym} 100 -330 0 1 {name=l15 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 100 -270 0 1 {name=l16 sig_type=std_logic lab=cm}
 T {RC2 rhigh 0.5e-6/7.5e-6
 matches RC1} 140 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=MF l=0.13u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=MF l=0.5u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 -300 0 0 {name=l70 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 520 -270 0 1 {name=l71 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 520 -300 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {MF 100u/0.13u ng=10
-0.05 uA/um, just under threshold, so its Vgs
-stays below the bleeder threshold by 0.07 to 0.1 V} 560 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MS l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MF 100u/0.5u ng=10
+about 15 uA, just under threshold. L = 0.5 um
+has a lower threshold than 0.13 um, which leaves
+the bleeders 0.1 to 0.15 V over Vdsat} 560 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MS l=0.75u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=l17 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 880 -300 0 0 {name=l18 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 920 -270 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 -300 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {MS 2u/0.5u ng=1
-MR/10, about 5 uA for MF} 960 -320 0 0 0.2 0.2 {}
+T {MS 10u/0.75u ng=1
+about 15 uA for MF. Less current raises
+Vsd of the bleeders and lowers the tails of
+the next stage} 960 -320 0 0 0.2 0.2 {}
 T {CROSS-COUPLED PEAKING BLEEDERS} -400 -160 0 0 0.25 0.25 {}
 T {Each gate follows the opposite output above about 1 GHz, so the pair adds a negative
 conductance there and acts as shunt peaking. At DC the gates sit on pb.} -400 -140 0 0 0.2 0.2 {}
@@ -140,18 +143,21 @@ C {lab_pin.sym} 800 250 0 1 {name=l48 sig_type=std_logic lab=outn}
 T {CN2 cap_cmim 8e-6x8e-6
 matches CN1} 840 200 0 0 0.2 0.2 {}
 T {DEGENERATION} -400 380 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -300 480 0 0 {name=RS w=2e-6 l=4.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 480 0 0 {name=RS w=2e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 450 0 1 {name=l49 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -300 510 0 1 {name=l50 sig_type=std_logic lab=sref}
-T {RS rppd 2e-6/4.2e-6
-about 580 Ohm, sets the minimum
-gain with the triode off} -260 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 480 0 0 {name=CS model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {RS rppd 2e-6/5.5e-6
+about 750 Ohm, sets the minimum
+gain with the triode off. Longer
+raises HD3 at minimum gain, since
+every stage input then swings more} -260 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 480 0 0 {name=CS model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 450 0 1 {name=l51 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 100 510 0 1 {name=l52 sig_type=std_logic lab=sref}
-T {CS cap_cmim 10e-6x10e-6
-150 fF. Its zero with RS offsets the output
-pole at minimum gain. 250 fF peaked 1.4 dB} 140 460 0 0 0.2 0.2 {}
+T {CS cap_cmim 4.5e-6x4.5e-6
+30 fF. With the tail drain capacitance its
+zero offsets the output pole at minimum gain.
+54 fF peaks 2 dB at ff, -20 C, high resistors} 140 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 480 0 0 {name=MV l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 450 0 1 {name=l53 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 480 480 0 0 {name=l54 sig_type=std_logic lab=vgain}
@@ -161,28 +167,32 @@ T {MV 160u/0.13u ng=16
 about 6 Ohm fully on at vgain = vdd.
 Gate only, so vgain draws no current} 560 460 0 0 0.2 0.2 {}
 T {SPLIT TAILS AND BIAS} -400 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 740 0 0 {name=MT1 l=0.5u w=600u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 740 0 0 {name=MT1 l=0.75u w=900u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 710 0 1 {name=l57 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -320 740 0 0 {name=l58 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -280 770 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 740 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {MT1 600u/0.5u ng=30
-30 x MR, 1.5 mA. L = 0.5 um for
-output resistance, 2.5 uA/um for Vds} -240 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 740 0 0 {name=MT2 l=0.5u w=600u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MT1 900u/0.75u ng=45
+about 1.5 mA. Long for output impedance:
+with split tails, the signal-side source
+moves and the reference side does not, so
+tail current there turns into common mode} -240 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 740 0 0 {name=MT2 l=0.75u w=900u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 710 0 1 {name=l61 sig_type=std_logic lab=sref}
 C {lab_pin.sym} 80 740 0 0 {name=l62 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 120 770 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 740 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {MT2 600u/0.5u ng=30
 matches MT1} 160 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 740 0 0 {name=MR l=0.5u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 740 0 0 {name=MR l=0.75u w=34u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 710 0 1 {name=l65 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 480 740 0 0 {name=l66 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 520 770 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 740 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {MR 20u/0.5u ng=1
-diode for the 50 uA from ib} 560 720 0 0 0.2 0.2 {}
+T {MR 34u/0.75u ng=2
+diode for the 50 uA from ib. Its fingers are
+narrower than the tails', which the ratio
+to MT1 (26.5) makes up for} 560 720 0 0 0.2 0.2 {}
 T {DC LEVELS (1.08 V at ss_cold and ss_hot, 1.2 V at tt, 1.32 V at ff_cold)
 outp, outn  ~0.76 V at 1.08 V (0.75 to 0.77, both stages), 0.90 V at tt, 1.02 to 1.05 V at ff_cold
 pb          ~0.44 V at 1.08 V (0.43 to 0.46), 0.58 V at tt, 0.71 to 0.74 V at ff_cold
