@@ -53,7 +53,8 @@ T {MR 29u/0.5u ng=1
 diode for the 50 uA from ib. Sinks at
 22 x MR, about 1 mA, lower the Vgs of
 MF1 and the Vdsat of MS1 for headroom at 1.08 V} 860 -20 0 0 0.25 0.25 {}
-T {DC LEVELS (1.08 V at ss_cold and ss_hot, 1.2 V at tt)
-inp, inn    ~0.80 V at 1.08 V, 0.92 V at tt (VGA stage 2 outputs)
-outp, outn  ~0.25 V at ss_cold, 0.30 V at ss_hot, 0.40 V at tt
-ib          ~0.31 V (0.30 to 0.37)} -700 200 0 0 0.3 0.3 {}
+T {DC LEVELS (1.08 V at ss_cold and ss_hot, 1.2 V at tt, 1.32 V at ff_cold)
+inp, inn    0.72 to 0.77 V at 1.08 V, 0.85 V at tt, 0.99 V at ff_cold (VGA stage 2 outputs)
+outp, outn  0.24 V at ss_cold, 0.25 V at ss_hot, 0.38 V at tt, 0.52 V at ff_cold
+ib          0.27 to 0.35 V
+Sink current 0.84 mA at ss_cold, 0.96 mA at ss_hot, 1.14 mA at tt, 1.37 mA at ff_cold} -700 200 0 0 0.3 0.3 {}

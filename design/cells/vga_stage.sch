@@ -116,31 +116,35 @@ C {lab_pin.sym} 1400 -10 0 1 {name=l36 sig_type=std_logic lab=pb}
 T {RG2 rppd 1e-6/1.7e-6
 matches RG1} 1440 -60 0 0 0.2 0.2 {}
 T {INPUT PAIR AND NEUTRALIZATION} -400 120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 220 0 0 {name=M1 l=0.13u w=150u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 220 0 0 {name=M1 l=0.13u w=130u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 190 0 1 {name=l37 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -320 220 0 0 {name=l38 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -280 250 0 1 {name=l39 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -280 220 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {M1 150u/0.13u ng=15
-signal side, 9 to 12 uA/um. Short and
-narrow for less load on the previous stage} -240 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 0 {name=M2 l=0.13u w=150u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1 130u/0.13u ng=13
+signal side, 11 to 14 uA/um. Short and
+narrow for less load on the previous stage.
+150 um gave 4% less bandwidth at maximum gain} -240 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 0 {name=M2 l=0.13u w=130u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 190 0 1 {name=l41 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 80 220 0 0 {name=l42 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 120 250 0 1 {name=l43 sig_type=std_logic lab=sref}
 C {lab_pin.sym} 120 220 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {M2 150u/0.13u ng=15
+T {M2 130u/0.13u ng=13
 reference side, matches M1} 160 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 220 0 0 {name=CN1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 220 0 0 {name=CN1 model=cap_cmim w=7.45e-6 l=7.45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 190 0 1 {name=l45 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 500 250 0 1 {name=l46 sig_type=std_logic lab=outp}
-T {CN1 cap_cmim 8e-6x8e-6
-96 fF, cancels the Miller load of M1
-on the previous stage. 10 um square over-neutralizes} 540 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 220 0 0 {name=CN2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+T {CN1 cap_cmim 7.45e-6x7.45e-6
+83 fF, cancels the Miller load of M1 on the
+previous stage and a little more. The excess
+grows with the stage gain, so it peaks at the
+cold corners first: 7 um squares lose 10% of
+bandwidth, 9 um peak 2.6 dB at ss_cold} 540 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 220 0 0 {name=CN2 model=cap_cmim w=7.45e-6 l=7.45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 190 0 1 {name=l47 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 800 250 0 1 {name=l48 sig_type=std_logic lab=outn}
-T {CN2 cap_cmim 8e-6x8e-6
+T {CN2 cap_cmim 7.45e-6x7.45e-6
 matches CN1} 840 200 0 0 0.2 0.2 {}
 T {DEGENERATION} -400 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -300 480 0 0 {name=RS w=2e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -151,13 +155,10 @@ about 750 Ohm, sets the minimum
 gain with the triode off. Longer
 raises HD3 at minimum gain, since
 every stage input then swings more} -260 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 480 0 0 {name=CS model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 450 0 1 {name=l51 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 100 510 0 1 {name=l52 sig_type=std_logic lab=sref}
-T {CS cap_cmim 4.5e-6x4.5e-6
-30 fF. With the tail drain capacitance its
-zero offsets the output pole at minimum gain.
-54 fF peaks 2 dB at ff, -20 C, high resistors} 140 460 0 0 0.2 0.2 {}
+T {No capacitor across RS. The drain capacitance of
+MT1 and MT2 already puts the zero that offsets the
+output pole at minimum gain. 54 fF more across RS
+peaked 2 dB at ff, -20 C with high resistors} 100 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 480 0 0 {name=MV l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 450 0 1 {name=l53 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 480 480 0 0 {name=l54 sig_type=std_logic lab=vgain}
@@ -194,14 +195,17 @@ diode for the 50 uA from ib. Its fingers are
 narrower than the tails', which the ratio
 to MT1 (26.5) makes up for} 560 720 0 0 0.2 0.2 {}
 T {DC LEVELS (1.08 V at ss_cold and ss_hot, 1.2 V at tt, 1.32 V at ff_cold)
-outp, outn  ~0.76 V at 1.08 V (0.75 to 0.77, both stages), 0.90 V at tt, 1.02 to 1.05 V at ff_cold
-pb          ~0.44 V at 1.08 V (0.43 to 0.46), 0.58 V at tt, 0.71 to 0.74 V at ff_cold
+outp, outn  0.75 V at ss_cold, 0.70 to 0.72 V at ss_hot, 0.85 to 0.86 V at tt, 0.99 to 1.02 V at ff_cold
+            and at ff, -20 C with high resistors (vdd less 0.30 to 0.38 V at every corner)
+cm          equal to the output common mode (no DC current in RC1, RC2)
+pb          0.44 V at ss_cold, 0.47 to 0.48 V at ss_hot, 0.60 V at tt, 0.72 to 0.75 V at ff_cold
 gx1, gx2    equal to pb
-sp, sref    ~0.25 V in stage 1 (0.235 to 0.26, held by the servo),
-            0.17 to 0.21 V in stage 2 at 1.08 V, 0.36 V at tt, 0.50 V at ff_cold
+sp, sref    0.23 to 0.28 V in stage 1 (held by the servo), in stage 2 0.16 V at 1.08 V,
+            0.31 V at tt, 0.45 to 0.46 V at 1.32 V
 inp, inn    follower and ref_filter levels in stage 1, stage 1 output level in stage 2
-ib          ~0.31 V (0.30 to 0.38)
+ib          0.27 to 0.35 V
 vgain       0 V to vdd, no DC current
-Bleeder Vsd 0.27 to 0.33 V against a Vdsat of 0.19 to 0.25 V.
-Stage current 2.6 to 3.0 mA at 1.08 V, 3.3 to 3.6 mA at tt, 3.5 to 4.3 mA at ff_cold (tails, MR and MS).
+Bleeder Vsd 0.30 to 0.38 V against a Vdsat of 0.19 to 0.23 V. MF 12 to 19 uA.
+Tails 1.4 to 2.0 mA. The stage 2 tails sit at their Vdsat (0.16 V) at ss_hot.
+Stage current 2.6 to 3.0 mA at 1.08 V, 3.2 to 3.3 mA at tt, 3.4 to 4.0 mA at 1.32 V (tails, MR and MS).
 Output polarity: outp - outn follows inp - inn.} -900 920 0 0 0.3 0.3 {}
