@@ -63,18 +63,18 @@ C {lab_pin.sym} 480 -300 0 0 {name=l70 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 520 -270 0 1 {name=l71 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 520 -300 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {MF 100u/0.5u ng=10
-about 15 uA, just under threshold. L = 0.5 um
+about 20 uA, just under threshold. L = 0.5 um
 has a lower threshold than 0.13 um, which leaves
 the bleeders 0.1 to 0.15 V over Vdsat} 560 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MS l=0.75u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MS l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=l17 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 880 -300 0 0 {name=l18 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 920 -270 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 -300 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {MS 10u/0.75u ng=1
-about 15 uA for MF. Less current raises
-Vsd of the bleeders and lowers the tails of
-the next stage} 960 -320 0 0 0.2 0.2 {}
+T {MS 8u/0.5u ng=1
+MR x 0.4, about 20 uA for MF. Less current
+raises Vsd of the bleeders and lowers the
+tails of the next stage at ss_hot} 960 -320 0 0 0.2 0.2 {}
 T {CROSS-COUPLED PEAKING BLEEDERS} -400 -160 0 0 0.25 0.25 {}
 T {Each gate follows the opposite output above about 1 GHz, so the pair adds a negative
 conductance there and acts as shunt peaking. At DC the gates sit on pb.} -400 -140 0 0 0.2 0.2 {}
@@ -147,18 +147,21 @@ C {lab_pin.sym} 800 250 0 1 {name=l48 sig_type=std_logic lab=outn}
 T {CN2 cap_cmim 7.45e-6x7.45e-6
 matches CN1} 840 200 0 0 0.2 0.2 {}
 T {DEGENERATION} -400 380 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -300 480 0 0 {name=RS w=2e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 480 0 0 {name=RS w=2e-6 l=6.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 450 0 1 {name=l49 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -300 510 0 1 {name=l50 sig_type=std_logic lab=sref}
-T {RS rppd 2e-6/5.5e-6
-about 750 Ohm, sets the minimum
+T {RS rppd 2e-6/6.3e-6
+about 850 Ohm, sets the minimum
 gain with the triode off. Longer
 raises HD3 at minimum gain, since
 every stage input then swings more} -260 460 0 0 0.2 0.2 {}
-T {No capacitor across RS. The drain capacitance of
-MT1 and MT2 already puts the zero that offsets the
-output pole at minimum gain. 54 fF more across RS
-peaked 2 dB at ff, -20 C with high resistors} 100 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 480 0 0 {name=CS model=cap_cmim w=6.8e-6 l=6.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 450 0 1 {name=l51 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 100 510 0 1 {name=l52 sig_type=std_logic lab=sref}
+T {CS cap_cmim 6.8e-6x6.8e-6
+69 fF. Its zero with RS offsets the output
+pole at minimum gain. 74 fF peaks past 0.7 dB
+at ss_cold, 54 fF leaves ss_hot under 1 GHz} 140 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 480 0 0 {name=MV l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 450 0 1 {name=l53 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 480 480 0 0 {name=l54 sig_type=std_logic lab=vgain}
@@ -168,44 +171,49 @@ T {MV 160u/0.13u ng=16
 about 6 Ohm fully on at vgain = vdd.
 Gate only, so vgain draws no current} 560 460 0 0 0.2 0.2 {}
 T {SPLIT TAILS AND BIAS} -400 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 740 0 0 {name=MT1 l=0.75u w=900u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 740 0 0 {name=MT1 l=0.5u w=600u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 710 0 1 {name=l57 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -320 740 0 0 {name=l58 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -280 770 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 740 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {MT1 900u/0.75u ng=45
-about 1.5 mA. Long for output impedance:
-with split tails, the signal-side source
-moves and the reference side does not, so
-tail current there turns into common mode} -240 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 740 0 0 {name=MT2 l=0.75u w=900u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MT1 600u/0.5u ng=30
+30 x MR, 1.5 mA. L = 0.5 um for
+output resistance, 2.5 uA/um for Vds} -240 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 740 0 0 {name=MT2 l=0.5u w=600u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 710 0 1 {name=l61 sig_type=std_logic lab=sref}
 C {lab_pin.sym} 80 740 0 0 {name=l62 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 120 770 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 740 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {MT2 600u/0.5u ng=30
 matches MT1} 160 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 740 0 0 {name=MR l=0.75u w=34u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 740 0 0 {name=MR l=0.5u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 710 0 1 {name=l65 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 480 740 0 0 {name=l66 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 520 770 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 740 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {MR 34u/0.75u ng=2
-diode for the 50 uA from ib. Its fingers are
-narrower than the tails', which the ratio
-to MT1 (26.5) makes up for} 560 720 0 0 0.2 0.2 {}
+T {MR 20u/0.5u ng=1
+diode for the 50 uA from ib} 560 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 740 0 0 {name=CB model=cap_cmim w=103e-6 l=103e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 710 0 1 {name=l73 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 900 770 0 1 {name=l74 sig_type=std_logic lab=vss}
+T {CB cap_cmim 103e-6x103e-6
+16 pF on the tail gates. At minimum gain the signal-side
+source follows its gate and drives ib through Cgd of MT1,
+which moves both tails alike, and the common mode this
+puts on the outputs took 0.1 V of headroom from the
+bleeders of stage 2: HD3 -30.7 dBc at ff_cold without it} 940 720 0 0 0.2 0.2 {}
 T {DC LEVELS (1.08 V at ss_cold and ss_hot, 1.2 V at tt, 1.32 V at ff_cold)
-outp, outn  0.75 V at ss_cold, 0.70 to 0.72 V at ss_hot, 0.85 to 0.86 V at tt, 0.99 to 1.02 V at ff_cold
+outp, outn  0.75 to 0.77 V at ss_cold, 0.70 to 0.72 V at ss_hot, 0.85 to 0.86 V at tt, 0.98 to 1.02 V at ff_cold
             and at ff, -20 C with high resistors (vdd less 0.30 to 0.38 V at every corner)
 cm          equal to the output common mode (no DC current in RC1, RC2)
-pb          0.44 V at ss_cold, 0.47 to 0.48 V at ss_hot, 0.60 V at tt, 0.72 to 0.75 V at ff_cold
+pb          0.43 to 0.45 V at ss_cold, 0.46 to 0.48 V at ss_hot, 0.59 to 0.60 V at tt, 0.72 to 0.75 V at ff_cold
 gx1, gx2    equal to pb
-sp, sref    0.23 to 0.28 V in stage 1 (held by the servo), in stage 2 0.16 V at 1.08 V,
+sp, sref    0.23 to 0.28 V in stage 1 (held by the servo), in stage 2 0.15 to 0.16 V at 1.08 V,
             0.31 V at tt, 0.45 to 0.46 V at 1.32 V
 inp, inn    follower and ref_filter levels in stage 1, stage 1 output level in stage 2
-ib          0.27 to 0.35 V
+ib          0.28 to 0.38 V
 vgain       0 V to vdd, no DC current
-Bleeder Vsd 0.30 to 0.38 V against a Vdsat of 0.19 to 0.23 V. MF 12 to 19 uA.
-Tails 1.4 to 2.0 mA. The stage 2 tails sit at their Vdsat (0.16 V) at ss_hot.
-Stage current 2.6 to 3.0 mA at 1.08 V, 3.2 to 3.3 mA at tt, 3.4 to 4.0 mA at 1.32 V (tails, MR and MS).
+Bleeder Vsd 0.30 to 0.38 V against a Vdsat of 0.19 to 0.24 V. MF 14 to 22 uA.
+Tails 1.3 to 2.1 mA. The stage 2 tails sit at their Vdsat (0.16 V) at ss_hot.
+Stage current 2.6 to 3.1 mA at 1.08 V, 3.3 to 3.4 mA at tt, 3.5 to 4.2 mA at 1.32 V (tails, MR and MS).
 Output polarity: outp - outn follows inp - inn.} -900 920 0 0 0.3 0.3 {}
