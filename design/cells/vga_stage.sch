@@ -193,15 +193,16 @@ C {lab_pin.sym} 520 770 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 740 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {MR 20u/0.5u ng=1
 diode for the 50 uA from ib} 560 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 740 0 0 {name=CB model=cap_cmim w=103e-6 l=103e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 740 0 0 {name=CB model=cap_cmim w=73e-6 l=73e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 900 710 0 1 {name=l73 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 900 770 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {CB cap_cmim 103e-6x103e-6
-16 pF on the tail gates. At minimum gain the signal-side
+T {CB cap_cmim 73e-6x73e-6, m = 2
+16 pF on the tail gates, as two caps because the kit's
+cap_cmim cell stops at 8 pF. At minimum gain the signal-side
 source follows its gate and drives ib through Cgd of MT1,
-which moves both tails alike, and the common mode this
-puts on the outputs took 0.1 V of headroom from the
-bleeders of stage 2: HD3 -30.7 dBc at ff_cold without it} 940 720 0 0 0.2 0.2 {}
+which moves both tails alike. The common mode this puts on
+the outputs took 0.1 V of headroom from the bleeders of
+stage 2: HD3 -30.7 dBc at ff_cold without CB} 940 720 0 0 0.2 0.2 {}
 T {DC LEVELS (1.08 V at ss_cold and ss_hot, 1.2 V at tt, 1.32 V at ff_cold)
 outp, outn  0.75 to 0.77 V at ss_cold, 0.70 to 0.72 V at ss_hot, 0.85 to 0.86 V at tt, 0.98 to 1.02 V at ff_cold
             and at ff, -20 C with high resistors (vdd less 0.30 to 0.38 V at every corner)
