@@ -20,7 +20,7 @@ C {lab_pin.sym} -300 -590 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -300 -530 0 1 {name=l2 sig_type=std_logic lab=outp}
 T {RL1 rppd 4e-6/10e-6
 about 670 Ohm (600 to 730). Sets the gain
-with gm and drops Vsg of MB1 less the shift on RC1, RC2} -260 -580 0 0 0.2 0.2 {}
+with gm. Its drop is Vsg(MB1) - Vgs(MF)} -260 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 -560 0 0 {name=RL2 w=4e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -590 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 -530 0 1 {name=l4 sig_type=std_logic lab=outn}
@@ -42,28 +42,39 @@ C {lab_pin.sym} 920 -560 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {MB2 100u/0.3u ng=10
 matches MB1} 960 -580 0 0 0.2 0.2 {}
 T {COMMON-MODE BIAS OF THE BLEEDERS} -400 -460 0 0 0.25 0.25 {}
-T {The bleeder gates sit on the output common mode shifted down by MS through RC1 and RC2,
-so each bleeder is a current source for the difference and a diode for the common mode.
-The output level then no longer rests on the difference of two mirrored currents,
-which moved it by 0.2 V over corners and pushed the bleeders into triode at ff_cold.} -400 -440 0 0 0.2 0.2 {}
+T {RC1 and RC2 average the outputs on cm and carry no DC current. MF shifts cm down by its own Vgs onto pb,
+so each bleeder is a current source for the difference and a diode for the common mode, and its
+Vsd is Vsg(MB) - Vgs(MF). Both move with threshold over process and temperature. A shift set by a
+sink current through rhigh followed the absolute rhigh value instead and put the bleeders in triode
+at ff, -20 C with high resistors.} -400 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -300 -300 0 0 {name=RC1 w=0.5e-6 l=7.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -330 0 1 {name=l13 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -300 -270 0 1 {name=l14 sig_type=std_logic lab=pb}
+C {lab_pin.sym} -300 -270 0 1 {name=l14 sig_type=std_logic lab=cm}
 T {RC1 rhigh 0.5e-6/7.5e-6
-about 25 kOhm, 4% of the load.
-With MS it shifts pb 0.3 V below the outputs} -260 -320 0 0 0.2 0.2 {}
+about 25 kOhm, 4% of the load} -260 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 100 -300 0 0 {name=RC2 w=0.5e-6 l=7.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -330 0 1 {name=l15 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 100 -270 0 1 {name=l16 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 100 -270 0 1 {name=l16 sig_type=std_logic lab=cm}
 T {RC2 rhigh 0.5e-6/7.5e-6
 matches RC1} 140 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=MS l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -330 0 1 {name=l17 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 480 -300 0 0 {name=l18 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 520 -270 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 -300 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {MS 10u/0.5u ng=1
-half of MR, about 25 uA} 560 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=MF l=0.5u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -330 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 -300 0 0 {name=l70 sig_type=std_logic lab=cm}
+C {lab_pin.sym} 520 -270 0 1 {name=l71 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 520 -300 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {MF 100u/0.5u ng=10
+about 20 uA, just under threshold. L = 0.5 um
+has a lower threshold than 0.13 um, which leaves
+the bleeders 0.1 to 0.15 V over Vdsat} 560 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MS l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -330 0 1 {name=l17 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 880 -300 0 0 {name=l18 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 920 -270 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 -300 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {MS 8u/0.5u ng=1
+MR x 0.4, about 20 uA for MF. Less current
+raises Vsd of the bleeders and lowers the
+tails of the next stage at ss_hot} 960 -320 0 0 0.2 0.2 {}
 T {CROSS-COUPLED PEAKING BLEEDERS} -400 -160 0 0 0.25 0.25 {}
 T {Each gate follows the opposite output above about 1 GHz, so the pair adds a negative
 conductance there and acts as shunt peaking. At DC the gates sit on pb.} -400 -140 0 0 0.2 0.2 {}
@@ -105,45 +116,52 @@ C {lab_pin.sym} 1400 -10 0 1 {name=l36 sig_type=std_logic lab=pb}
 T {RG2 rppd 1e-6/1.7e-6
 matches RG1} 1440 -60 0 0 0.2 0.2 {}
 T {INPUT PAIR AND NEUTRALIZATION} -400 120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 220 0 0 {name=M1 l=0.13u w=150u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 220 0 0 {name=M1 l=0.13u w=130u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 190 0 1 {name=l37 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -320 220 0 0 {name=l38 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -280 250 0 1 {name=l39 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -280 220 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {M1 150u/0.13u ng=15
-signal side, 9 to 12 uA/um. Short and
-narrow for less load on the previous stage} -240 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 0 {name=M2 l=0.13u w=150u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1 130u/0.13u ng=13
+signal side, 11 to 14 uA/um. Short and
+narrow for less load on the previous stage.
+150 um gave 4% less bandwidth at maximum gain} -240 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 0 {name=M2 l=0.13u w=130u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 190 0 1 {name=l41 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 80 220 0 0 {name=l42 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 120 250 0 1 {name=l43 sig_type=std_logic lab=sref}
 C {lab_pin.sym} 120 220 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {M2 150u/0.13u ng=15
+T {M2 130u/0.13u ng=13
 reference side, matches M1} 160 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 220 0 0 {name=CN1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 220 0 0 {name=CN1 model=cap_cmim w=7.45e-6 l=7.45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 190 0 1 {name=l45 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 500 250 0 1 {name=l46 sig_type=std_logic lab=outp}
-T {CN1 cap_cmim 8e-6x8e-6
-96 fF, cancels the Miller load of M1
-on the previous stage. 10 um square over-neutralizes} 540 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 220 0 0 {name=CN2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+T {CN1 cap_cmim 7.45e-6x7.45e-6
+83 fF, cancels the Miller load of M1 on the
+previous stage and a little more. The excess
+grows with the stage gain, so it peaks at the
+cold corners first: 7 um squares lose 10% of
+bandwidth, 9 um peak 2.6 dB at ss_cold} 540 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 220 0 0 {name=CN2 model=cap_cmim w=7.45e-6 l=7.45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 190 0 1 {name=l47 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 800 250 0 1 {name=l48 sig_type=std_logic lab=outn}
-T {CN2 cap_cmim 8e-6x8e-6
+T {CN2 cap_cmim 7.45e-6x7.45e-6
 matches CN1} 840 200 0 0 0.2 0.2 {}
 T {DEGENERATION} -400 380 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -300 480 0 0 {name=RS w=2e-6 l=4.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 480 0 0 {name=RS w=2e-6 l=6.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 450 0 1 {name=l49 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -300 510 0 1 {name=l50 sig_type=std_logic lab=sref}
-T {RS rppd 2e-6/4.2e-6
-about 580 Ohm, sets the minimum
-gain with the triode off} -260 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 480 0 0 {name=CS model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {RS rppd 2e-6/6.3e-6
+about 850 Ohm, sets the minimum
+gain with the triode off. Longer
+raises HD3 at minimum gain, since
+every stage input then swings more} -260 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 480 0 0 {name=CS model=cap_cmim w=6.8e-6 l=6.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 450 0 1 {name=l51 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 100 510 0 1 {name=l52 sig_type=std_logic lab=sref}
-T {CS cap_cmim 10e-6x10e-6
-150 fF. Its zero with RS offsets the output
-pole at minimum gain. 250 fF peaked 1.4 dB} 140 460 0 0 0.2 0.2 {}
+T {CS cap_cmim 6.8e-6x6.8e-6
+69 fF. Its zero with RS offsets the output
+pole at minimum gain. 74 fF peaks past 0.7 dB
+at ss_cold, 54 fF leaves ss_hot under 1 GHz} 140 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 480 0 0 {name=MV l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 450 0 1 {name=l53 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 480 480 0 0 {name=l54 sig_type=std_logic lab=vgain}
@@ -175,15 +193,28 @@ C {lab_pin.sym} 520 770 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 740 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {MR 20u/0.5u ng=1
 diode for the 50 uA from ib} 560 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 740 0 0 {name=CB model=cap_cmim w=73e-6 l=73e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 900 710 0 1 {name=l73 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 900 770 0 1 {name=l74 sig_type=std_logic lab=vss}
+T {CB cap_cmim 73e-6x73e-6, m = 2
+16 pF on the tail gates, as two caps because the kit's
+cap_cmim cell stops at 8 pF. At minimum gain the signal-side
+source follows its gate and drives ib through Cgd of MT1,
+which moves both tails alike. The common mode this puts on
+the outputs took 0.1 V of headroom from the bleeders of
+stage 2: HD3 -30.7 dBc at ff_cold without CB} 940 720 0 0 0.2 0.2 {}
 T {DC LEVELS (1.08 V at ss_cold and ss_hot, 1.2 V at tt, 1.32 V at ff_cold)
-outp, outn  ~0.76 V at 1.08 V (0.75 to 0.77, both stages), 0.90 V at tt, 1.02 to 1.05 V at ff_cold
-pb          ~0.44 V at 1.08 V (0.43 to 0.46), 0.58 V at tt, 0.71 to 0.74 V at ff_cold
+outp, outn  0.75 to 0.77 V at ss_cold, 0.70 to 0.72 V at ss_hot, 0.85 to 0.86 V at tt, 0.98 to 1.02 V at ff_cold
+            and at ff, -20 C with high resistors (vdd less 0.30 to 0.38 V at every corner)
+cm          equal to the output common mode (no DC current in RC1, RC2)
+pb          0.43 to 0.45 V at ss_cold, 0.46 to 0.48 V at ss_hot, 0.59 to 0.60 V at tt, 0.72 to 0.75 V at ff_cold
 gx1, gx2    equal to pb
-sp, sref    ~0.25 V in stage 1 (0.235 to 0.26, held by the servo),
-            0.17 to 0.21 V in stage 2 at 1.08 V, 0.36 V at tt, 0.50 V at ff_cold
+sp, sref    0.23 to 0.28 V in stage 1 (held by the servo), in stage 2 0.15 to 0.16 V at 1.08 V,
+            0.31 V at tt, 0.45 to 0.46 V at 1.32 V
 inp, inn    follower and ref_filter levels in stage 1, stage 1 output level in stage 2
-ib          ~0.31 V (0.30 to 0.38)
+ib          0.28 to 0.38 V
 vgain       0 V to vdd, no DC current
-Bleeder Vsd 0.27 to 0.33 V against a Vdsat of 0.19 to 0.25 V.
-Stage current 2.6 to 3.0 mA at 1.08 V, 3.3 to 3.6 mA at tt, 3.5 to 4.3 mA at ff_cold (tails, MR and MS).
+Bleeder Vsd 0.30 to 0.38 V against a Vdsat of 0.19 to 0.24 V. MF 14 to 22 uA.
+Tails 1.3 to 2.1 mA. The stage 2 tails sit at their Vdsat (0.16 V) at ss_hot.
+Stage current 2.6 to 3.1 mA at 1.08 V, 3.3 to 3.4 mA at tt, 3.5 to 4.2 mA at 1.32 V (tails, MR and MS).
 Output polarity: outp - outn follows inp - inn.} -900 920 0 0 0.3 0.3 {}
