@@ -22,6 +22,14 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **Bleeders in triode at ff_cold.** With the output level set by the difference of tail and bleeder currents, the bleeders reached 0.20 V of Vsd against 0.21 V of Vdsat at ff_cold, shunted the load and left stage 1 with 1.2 dB of minimum gain. The bleeder gates now sit on the output common mode shifted down about 0.3 V (two 25 kOhm rhigh with a 25 uA sink), so the bleeders act as a diode for the common mode and as current sources for the signal. A first shift of 0.4 V starved them.
 - **Minimum-gain peaking from the source capacitor.** 250 fF across the source resistor gave 1.46 dB at ss_cold; 150 fF gives at most 0.5 dB.
 - **Upper corner just short at maximum gain.** With 74 fF on the peaking bleeders' gates the chain reached 0.968 to 0.996 GHz. 96 fF gives 1.012 GHz worst with 0.90 dB of peaking at ss_cold; 10 um plates peak past 1 dB.
+- **Output level on an rhigh drop (crossing ff, -20 C, 1.32 V, wcs).** The bleeder gates sat on the output common mode shifted down by a sink current through rhigh, so the shift followed the absolute rhigh value against the PMOS corner. There the shift reached 0.50 V, the outputs sat at 1.17 V and the minimum gain fell to 40 dBOhm. The outputs are now averaged through the two rhigh with no DC current, and an NMOS follower (100 um, L = 0.5 um, about 20 uA) shifts the average down by its own Vgs onto the bleeder gates. The outputs sit at 1.00 V at that crossing.
+- **Follower at L = 0.13 um.** With 5 uA the bleeders kept only 0.07 to 0.10 V over Vdsat (the margin is about the PMOS threshold less the follower's Vgs) and HD3 was -29 dBc. L = 0.5 um and 20 uA give 0.10 to 0.15 V.
+- **Longer RS alone.** A longer source resistor for a lower minimum gain (RS 5.8 um) gave HD3 -26 dBc, because every stage input swings more and the stage-2 tails and bleeders reach triode on the peaks. RS is 6.3 um with a smaller source capacitor and a narrower pair.
+- **Common mode from the shared tail gate.** The signal-side source drove the shared tail gate through the tail's Cgd and put up to 28% common mode on the stage outputs. 16 pF on the tail gate (two cap_cmim cells) took HD3 at ff_cold from -30.7 to -32.4 dBc. Tails of 1200 um at L = 1 um balanced the outputs too, but their drain capacitance across RS peaked the minimum gain 1.9 dB at ss_cold.
+- **More tail current or a wider pair.** 2 mA tails dropped the stage-2 tails to 0.11 V at 1.08 V, and a 200 um pair cut the maximum-gain upper corner at ss_hot to 0.74 GHz.
+- **Neutralization and shunt peaking against temperature.** Both grow with stage gain, so they peak first at the cold corners. CN of 9 um plates gave 7% more bandwidth at ss_hot but 2.6 dB of peaking at ss_cold, and 7 um plates lost 10%.
+- **Output buffer current.** Sinks of 1 mA instead of 1.6 mA give the sinks 25 mV more room at 1.08 V for 2% of bandwidth at maximum gain.
+- **Smaller triode device.** MV of 100 um or 80 um lowered the maximum gain by 0.5 to 0.8 dB but also the upper corner (ss_hot 0.966 to 0.950 and 0.939 GHz), because its capacitance between the sources helps at high frequency.
 
 ## Offset transconductor and common-mode servo
 
