@@ -1,6 +1,6 @@
 # MALIFT build: netlists from the xschem leaf cells, tests and sign-off
 
-CELLS := tia_pair follower ref_filter vga_stage out_buffer offset_gm error_amp bias
+CELLS := tia_pair follower ref_filter vga_stage vga_stage2 out_buffer offset_gm error_amp bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -9,7 +9,7 @@ xfol_sig tia_sig fol_sig ib_fol1 vdd vss follower
 xfol_ref tia_ref fol_ref ib_fol2 vdd vss follower
 xfilter fol_ref fil_ref vss ref_filter
 xvga1 fol_sig fil_ref v1p v1n sref vgain ib_vga1 vdd vss vga_stage
-xvga2 v1p v1n v2p v2n sref2 vgain ib_vga2 vdd vss vga_stage
+xvga2 v1p v1n v2p v2n sref2 vgain ib_vga2 vdd vss vga_stage2
 xbuf v2p v2n outp outn ib_buf vdd vss out_buffer
 xgm ctrl_gm iin iref sref cmo cmi vref ib_gm vdd vss offset_gm
 xerr outp outn ctrl_amp ib_err vdd vss error_amp

@@ -104,17 +104,31 @@ C {lab_pin.sym} 800 -70 0 1 {name=l31 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 800 -10 0 1 {name=l32 sig_type=std_logic lab=gx2}
 T {CC2 cap_cmim 8e-6x8e-6
 matches CC1} 840 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 -40 0 0 {name=RG1 w=1e-6 l=1.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 -40 0 0 {name=RG1 w=1e-6 l=0.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -70 0 1 {name=l33 sig_type=std_logic lab=gx1}
-C {lab_pin.sym} 1100 -10 0 1 {name=l34 sig_type=std_logic lab=pb}
-T {RG1 rppd 1e-6/1.7e-6
-about 510 Ohm. With CC1 and the gate of MX1
-it sets the peaking time constant} 1140 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 -40 0 0 {name=RG2 w=1e-6 l=1.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 -10 0 1 {name=l34 sig_type=std_logic lab=gy1}
+T {RG1 rppd 1e-6/0.85e-6
+about 290 Ohm, the fixed part of the
+gate resistor} 1140 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -40 0 0 {name=RG2 w=1e-6 l=0.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -70 0 1 {name=l35 sig_type=std_logic lab=gx2}
-C {lab_pin.sym} 1400 -10 0 1 {name=l36 sig_type=std_logic lab=pb}
-T {RG2 rppd 1e-6/1.7e-6
+C {lab_pin.sym} 1400 -10 0 1 {name=l36 sig_type=std_logic lab=gy2}
+T {RG2 rppd 1e-6/0.85e-6
 matches RG1} 1440 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1700 -40 0 0 {name=RT1 w=0.5e-6 l=17e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 -70 0 1 {name=l75 sig_type=std_logic lab=gy1}
+C {lab_pin.sym} 1700 -10 0 1 {name=l76 sig_type=std_logic lab=pb}
+T {RT1 rsil 0.5e-6/17e-6
+about 250 Ohm at 27 C, +3100 ppm/K. With RG1
+the gate resistor is 550 Ohm at -20 C and 650 Ohm
+at 85 C (high resistors), so the peaking grows
+as the pair slows with heat. Equal at -20 C to
+the former 1.7 um rppd, which left ss_cold alone} 1740 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2000 -40 0 0 {name=RT2 w=0.5e-6 l=17e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 -70 0 1 {name=l77 sig_type=std_logic lab=gy2}
+C {lab_pin.sym} 2000 -10 0 1 {name=l78 sig_type=std_logic lab=pb}
+T {RT2 rsil 0.5e-6/17e-6
+matches RT1} 2040 -60 0 0 0.2 0.2 {}
 T {INPUT PAIR AND NEUTRALIZATION} -400 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 220 0 0 {name=M1 l=0.13u w=130u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 190 0 1 {name=l37 sig_type=std_logic lab=outn}
@@ -155,13 +169,13 @@ about 850 Ohm, sets the minimum
 gain with the triode off. Longer
 raises HD3 at minimum gain, since
 every stage input then swings more} -260 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 480 0 0 {name=CS model=cap_cmim w=6.8e-6 l=6.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 480 0 0 {name=CS model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 450 0 1 {name=l51 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 100 510 0 1 {name=l52 sig_type=std_logic lab=sref}
-T {CS cap_cmim 6.8e-6x6.8e-6
-69 fF. Its zero with RS offsets the output
-pole at minimum gain. 74 fF peaks past 0.7 dB
-at ss_cold, 54 fF leaves ss_hot under 1 GHz} 140 460 0 0 0.2 0.2 {}
+T {CS cap_cmim 4.5e-6x4.5e-6
+30 fF. Its zero with RS offsets the output
+pole at minimum gain. 69 fF peaked 0.7 dB
+at ss_cold once the buffer was made faster} 140 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 480 0 0 {name=MV l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 450 0 1 {name=l53 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 480 480 0 0 {name=l54 sig_type=std_logic lab=vgain}

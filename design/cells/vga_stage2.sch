@@ -1,0 +1,232 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {PORTS} -900 -680 0 0 0.25 0.25 {}
+C {iopin.sym} -900 -600 0 0 {name=p1 lab=inp}
+C {iopin.sym} -900 -570 0 0 {name=p2 lab=inn}
+C {iopin.sym} -900 -540 0 0 {name=p3 lab=outp}
+C {iopin.sym} -900 -510 0 0 {name=p4 lab=outn}
+C {iopin.sym} -900 -480 0 0 {name=p5 lab=sref}
+C {iopin.sym} -900 -450 0 0 {name=p6 lab=vgain}
+C {iopin.sym} -900 -420 0 0 {name=p7 lab=ib}
+C {iopin.sym} -900 -390 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -900 -360 0 0 {name=p9 lab=vss}
+T {LOADS AND BLEEDERS} -400 -720 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -300 -560 0 0 {name=RL1 w=4e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 -590 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -300 -530 0 1 {name=l2 sig_type=std_logic lab=outp}
+T {RL1 rppd 4e-6/10e-6
+about 670 Ohm (600 to 730). Sets the gain
+with gm. Its drop is Vsg(MB1) - Vgs(MF)} -260 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 -560 0 0 {name=RL2 w=4e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 -590 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 -530 0 1 {name=l4 sig_type=std_logic lab=outn}
+T {RL2 rppd 4e-6/10e-6
+matches RL1} 140 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -560 0 0 {name=MB1 l=0.3u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -590 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 -560 0 0 {name=l6 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 520 -530 0 1 {name=l7 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 520 -560 0 1 {name=l8 sig_type=std_logic lab=vdd}
+T {MB1 100u/0.3u ng=10
+bleeder, 0.5 to 0.9 mA, so RL can be
+large. Narrow for less drain capacitance} 560 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -560 0 0 {name=MB2 l=0.3u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -590 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 -560 0 0 {name=l10 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 920 -530 0 1 {name=l11 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 920 -560 0 1 {name=l12 sig_type=std_logic lab=vdd}
+T {MB2 100u/0.3u ng=10
+matches MB1} 960 -580 0 0 0.2 0.2 {}
+T {COMMON-MODE BIAS OF THE BLEEDERS} -400 -460 0 0 0.25 0.25 {}
+T {RC1 and RC2 average the outputs on cm and carry no DC current. MF shifts cm down by its own Vgs onto pb,
+so each bleeder is a current source for the difference and a diode for the common mode, and its
+Vsd is Vsg(MB) - Vgs(MF). Both move with threshold over process and temperature. A shift set by a
+sink current through rhigh followed the absolute rhigh value instead and put the bleeders in triode
+at ff, -20 C with high resistors.} -400 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -300 -300 0 0 {name=RC1 w=0.5e-6 l=7.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 -330 0 1 {name=l13 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -300 -270 0 1 {name=l14 sig_type=std_logic lab=cm}
+T {RC1 rhigh 0.5e-6/7.5e-6
+about 25 kOhm, 4% of the load} -260 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 100 -300 0 0 {name=RC2 w=0.5e-6 l=7.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 -330 0 1 {name=l15 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 100 -270 0 1 {name=l16 sig_type=std_logic lab=cm}
+T {RC2 rhigh 0.5e-6/7.5e-6
+matches RC1} 140 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=MF l=0.5u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -330 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 -300 0 0 {name=l70 sig_type=std_logic lab=cm}
+C {lab_pin.sym} 520 -270 0 1 {name=l71 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 520 -300 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {MF 100u/0.5u ng=10
+about 20 uA, just under threshold. L = 0.5 um
+has a lower threshold than 0.13 um, which leaves
+the bleeders 0.1 to 0.15 V over Vdsat} 560 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MS l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -330 0 1 {name=l17 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 880 -300 0 0 {name=l18 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 920 -270 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 -300 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {MS 8u/0.5u ng=1
+MR x 0.4, about 20 uA for MF. Less current
+raises Vsd of the bleeders and lowers the
+tails of the next stage at ss_hot} 960 -320 0 0 0.2 0.2 {}
+T {CROSS-COUPLED PEAKING BLEEDERS} -400 -160 0 0 0.25 0.25 {}
+T {Each gate follows the opposite output above about 1 GHz, so the pair adds a negative
+conductance there and acts as shunt peaking. At DC the gates sit on pb.} -400 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -40 0 0 {name=MX1 l=0.2u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -70 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -320 -40 0 0 {name=l22 sig_type=std_logic lab=gx1}
+C {lab_pin.sym} -280 -10 0 1 {name=l23 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -280 -40 0 1 {name=l24 sig_type=std_logic lab=vdd}
+T {MX1 60u/0.2u ng=6
+about 0.35 mA. L = 0.2 um keeps its
+output resistance near 5 kOhm} -240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -40 0 0 {name=MX2 l=0.2u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -70 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 -40 0 0 {name=l26 sig_type=std_logic lab=gx2}
+C {lab_pin.sym} 120 -10 0 1 {name=l27 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 120 -40 0 1 {name=l28 sig_type=std_logic lab=vdd}
+T {MX2 60u/0.2u ng=6
+matches MX1} 160 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 -40 0 0 {name=CC1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 -70 0 1 {name=l29 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 500 -10 0 1 {name=l30 sig_type=std_logic lab=gx1}
+T {CC1 cap_cmim 8e-6x8e-6
+96 fF: brings the chain to 1 GHz at maximum gain
+with 0.9 dB of peaking at ss_cold; 10 um peaks past 1 dB} 540 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -40 0 0 {name=CC2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -70 0 1 {name=l31 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 800 -10 0 1 {name=l32 sig_type=std_logic lab=gx2}
+T {CC2 cap_cmim 8e-6x8e-6
+matches CC1} 840 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 -40 0 0 {name=RG1 w=1e-6 l=0.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 -70 0 1 {name=l33 sig_type=std_logic lab=gx1}
+C {lab_pin.sym} 1100 -10 0 1 {name=l34 sig_type=std_logic lab=gy1}
+T {RG1 rppd 1e-6/0.85e-6
+about 290 Ohm, the fixed part of the
+gate resistor} 1140 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -40 0 0 {name=RG2 w=1e-6 l=0.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -70 0 1 {name=l35 sig_type=std_logic lab=gx2}
+C {lab_pin.sym} 1400 -10 0 1 {name=l36 sig_type=std_logic lab=gy2}
+T {RG2 rppd 1e-6/0.85e-6
+matches RG1} 1440 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1700 -40 0 0 {name=RT1 w=0.5e-6 l=17e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 -70 0 1 {name=l75 sig_type=std_logic lab=gy1}
+C {lab_pin.sym} 1700 -10 0 1 {name=l76 sig_type=std_logic lab=pb}
+T {RT1 rsil 0.5e-6/17e-6
+about 250 Ohm at 27 C, +3100 ppm/K. With RG1
+the gate resistor is 550 Ohm at -20 C and 650 Ohm
+at 85 C (high resistors), so the peaking grows
+as the pair slows with heat. Equal at -20 C to
+the former 1.7 um rppd, which left ss_cold alone} 1740 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2000 -40 0 0 {name=RT2 w=0.5e-6 l=17e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 -70 0 1 {name=l77 sig_type=std_logic lab=gy2}
+C {lab_pin.sym} 2000 -10 0 1 {name=l78 sig_type=std_logic lab=pb}
+T {RT2 rsil 0.5e-6/17e-6
+matches RT1} 2040 -60 0 0 0.2 0.2 {}
+T {INPUT PAIR AND NEUTRALIZATION} -400 120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 220 0 0 {name=M1 l=0.13u w=110u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 190 0 1 {name=l37 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -320 220 0 0 {name=l38 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -280 250 0 1 {name=l39 sig_type=std_logic lab=sp}
+C {lab_pin.sym} -280 220 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {M1 110u/0.13u ng=11
+signal side, 13 to 17 uA/um. Narrower than in
+stage 1 for less load on stage 1, which sets the
+chain's upper corner at maximum gain} -240 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 0 {name=M2 l=0.13u w=110u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 190 0 1 {name=l41 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 80 220 0 0 {name=l42 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 120 250 0 1 {name=l43 sig_type=std_logic lab=sref}
+C {lab_pin.sym} 120 220 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {M2 110u/0.13u ng=11
+reference side, matches M1} 160 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 220 0 0 {name=CN1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 190 0 1 {name=l45 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 500 250 0 1 {name=l46 sig_type=std_logic lab=outp}
+T {CN1 cap_cmim 7e-6x7e-6
+74 fF, scaled with M1. It cancels the Miller
+load of M1 on stage 1 and a little more. 8 um
+squares peak 1.5 dB at ss_cold} 540 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 220 0 0 {name=CN2 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 190 0 1 {name=l47 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 800 250 0 1 {name=l48 sig_type=std_logic lab=outn}
+T {CN2 cap_cmim 7e-6x7e-6
+matches CN1} 840 200 0 0 0.2 0.2 {}
+T {DEGENERATION} -400 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -300 480 0 0 {name=RS w=2e-6 l=6.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 450 0 1 {name=l49 sig_type=std_logic lab=sp}
+C {lab_pin.sym} -300 510 0 1 {name=l50 sig_type=std_logic lab=sref}
+T {RS rppd 2e-6/6.9e-6
+about 930 Ohm. Longer than in stage 1,
+since the narrower pair has the higher
+gm per um and would raise the minimum
+gain at ss_hot past 57 dBOhm} -260 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 480 0 0 {name=CS model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 450 0 1 {name=l51 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 100 510 0 1 {name=l52 sig_type=std_logic lab=sref}
+T {CS cap_cmim 3.5e-6x3.5e-6
+18 fF, smaller than in stage 1 because the buffer
+adds no roll-off before the output. 4.5 um
+squares peak the chain 0.6 dB at ss_cold} 140 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 480 0 0 {name=MV l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 450 0 1 {name=l53 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 480 480 0 0 {name=l54 sig_type=std_logic lab=vgain}
+C {lab_pin.sym} 520 510 0 1 {name=l55 sig_type=std_logic lab=sref}
+C {lab_pin.sym} 520 480 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {MV 160u/0.13u ng=16
+about 6 Ohm fully on at vgain = vdd.
+Gate only, so vgain draws no current} 560 460 0 0 0.2 0.2 {}
+T {SPLIT TAILS AND BIAS} -400 640 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 740 0 0 {name=MT1 l=0.5u w=600u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 710 0 1 {name=l57 sig_type=std_logic lab=sp}
+C {lab_pin.sym} -320 740 0 0 {name=l58 sig_type=std_logic lab=ib}
+C {lab_pin.sym} -280 770 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 740 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {MT1 600u/0.5u ng=30
+30 x MR, 1.5 mA. L = 0.5 um for
+output resistance, 2.5 uA/um for Vds} -240 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 740 0 0 {name=MT2 l=0.5u w=600u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 710 0 1 {name=l61 sig_type=std_logic lab=sref}
+C {lab_pin.sym} 80 740 0 0 {name=l62 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 120 770 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 740 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {MT2 600u/0.5u ng=30
+matches MT1} 160 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 740 0 0 {name=MR l=0.5u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 710 0 1 {name=l65 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 480 740 0 0 {name=l66 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 520 770 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 740 0 1 {name=l68 sig_type=std_logic lab=vss}
+T {MR 20u/0.5u ng=1
+diode for the 50 uA from ib} 560 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 740 0 0 {name=CB model=cap_cmim w=73e-6 l=73e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 900 710 0 1 {name=l73 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 900 770 0 1 {name=l74 sig_type=std_logic lab=vss}
+T {CB cap_cmim 73e-6x73e-6, m = 2
+16 pF on the tail gates, as two caps because the kit's
+cap_cmim cell stops at 8 pF. At minimum gain the signal-side
+source follows its gate and drives ib through Cgd of MT1,
+which moves both tails alike. The common mode this puts on
+the outputs took 0.1 V of headroom from the bleeders of
+stage 2: HD3 -30.7 dBc at ff_cold without CB} 940 720 0 0 0.2 0.2 {}
+T {DC LEVELS (1.08 V at ss_cold and ss_hot, 1.2 V at tt, 1.32 V at ff_cold)
+outp, outn  0.75 to 0.77 V at ss_cold, 0.70 to 0.72 V at ss_hot, 0.85 to 0.86 V at tt, 0.98 to 1.02 V at ff_cold
+            and at ff, -20 C with high resistors (vdd less 0.30 to 0.38 V at every corner)
+cm          equal to the output common mode (no DC current in RC1, RC2)
+pb          0.43 to 0.45 V at ss_cold, 0.46 to 0.48 V at ss_hot, 0.59 to 0.60 V at tt, 0.72 to 0.75 V at ff_cold
+gx1, gx2    equal to pb
+sp, sref    0.23 to 0.28 V in stage 1 (held by the servo), in stage 2 0.15 to 0.16 V at 1.08 V,
+            0.31 V at tt, 0.45 to 0.46 V at 1.32 V
+inp, inn    follower and ref_filter levels in stage 1, stage 1 output level in stage 2
+ib          0.28 to 0.38 V
+vgain       0 V to vdd, no DC current
+Bleeder Vsd 0.30 to 0.38 V against a Vdsat of 0.19 to 0.24 V. MF 14 to 22 uA.
+Tails 1.3 to 2.1 mA. The stage 2 tails sit at their Vdsat (0.16 V) at ss_hot.
+Stage current 2.6 to 3.1 mA at 1.08 V, 3.3 to 3.4 mA at tt, 3.5 to 4.2 mA at 1.32 V (tails, MR and MS).
+Output polarity: outp - outn follows inp - inn.} -900 920 0 0 0.3 0.3 {}
