@@ -58,6 +58,6 @@ into 200 fF. More current lowers the
 output and the Vds of MS1 at 1.08 V} 860 -20 0 0 0.25 0.25 {}
 T {DC LEVELS (1.08 V at ss_cold and ss_hot, 1.2 V at tt, 1.32 V at ff_cold)
 inp, inn    0.72 to 0.77 V at 1.08 V, 0.85 V at tt, 0.99 V at ff_cold (VGA stage 2 outputs)
-outp, outn  0.24 V at ss_cold, 0.25 V at ss_hot, 0.38 V at tt, 0.52 V at ff_cold
+outp, outn  0.23 V at ss_cold, 0.24 V at ss_hot, 0.37 V at tt, 0.51 V at ff_cold
 ib          0.27 to 0.35 V
-Sink current 0.84 mA at ss_cold, 0.96 mA at ss_hot, 1.14 mA at tt, 1.37 mA at ff_cold} -700 200 0 0 0.3 0.3 {}
+Sink current 0.93 mA at ss_cold, 1.06 mA at ss_hot, 1.25 mA at tt, 1.50 mA at ff_cold} -700 200 0 0 0.3 0.3 {}

@@ -104,30 +104,32 @@ C {lab_pin.sym} 800 -70 0 1 {name=l31 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 800 -10 0 1 {name=l32 sig_type=std_logic lab=gx2}
 T {CC2 cap_cmim 8e-6x8e-6
 matches CC1} 840 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 -40 0 0 {name=RG1 w=1e-6 l=0.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 -40 0 0 {name=RG1 w=1e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -70 0 1 {name=l33 sig_type=std_logic lab=gx1}
 C {lab_pin.sym} 1100 -10 0 1 {name=l34 sig_type=std_logic lab=gy1}
-T {RG1 rppd 1e-6/0.85e-6
-about 290 Ohm, the fixed part of the
+T {RG1 rppd 1e-6/0.5e-6
+about 200 Ohm, the fixed part of the
 gate resistor} 1140 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 -40 0 0 {name=RG2 w=1e-6 l=0.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -40 0 0 {name=RG2 w=1e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -70 0 1 {name=l35 sig_type=std_logic lab=gx2}
 C {lab_pin.sym} 1400 -10 0 1 {name=l36 sig_type=std_logic lab=gy2}
-T {RG2 rppd 1e-6/0.85e-6
+T {RG2 rppd 1e-6/0.5e-6
 matches RG1} 1440 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1700 -40 0 0 {name=RT1 w=0.5e-6 l=17e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1700 -40 0 0 {name=RT1 w=0.5e-6 l=22.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -70 0 1 {name=l75 sig_type=std_logic lab=gy1}
 C {lab_pin.sym} 1700 -10 0 1 {name=l76 sig_type=std_logic lab=pb}
-T {RT1 rsil 0.5e-6/17e-6
-about 250 Ohm at 27 C, +3100 ppm/K. With RG1
-the gate resistor is 550 Ohm at -20 C and 650 Ohm
-at 85 C (high resistors), so the peaking grows
-as the pair slows with heat. Equal at -20 C to
-the former 1.7 um rppd, which left ss_cold alone} 1740 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2000 -40 0 0 {name=RT2 w=0.5e-6 l=17e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {RT1 rsil 0.5e-6/22.5e-6
+about 330 Ohm at 27 C, +3100 ppm/K. With RG1
+the gate resistor is 530 Ohm at -20 C and 650 Ohm
+at 85 C (high resistors), so the peaking grows as
+the pair slows with heat and falls where ff at -20 C
+peaked most. 0.85 um of rppd with 17 um of rsil
+(550 Ohm at -20 C) peaked ff, -20 C with high
+resistors 0.3 dB more} 1740 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2000 -40 0 0 {name=RT2 w=0.5e-6 l=22.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -70 0 1 {name=l77 sig_type=std_logic lab=gy2}
 C {lab_pin.sym} 2000 -10 0 1 {name=l78 sig_type=std_logic lab=pb}
-T {RT2 rsil 0.5e-6/17e-6
+T {RT2 rsil 0.5e-6/22.5e-6
 matches RT1} 2040 -60 0 0 0.2 0.2 {}
 T {INPUT PAIR AND NEUTRALIZATION} -400 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 220 0 0 {name=M1 l=0.13u w=130u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -222,13 +224,12 @@ outp, outn  0.75 to 0.77 V at ss_cold, 0.70 to 0.72 V at ss_hot, 0.85 to 0.86 V 
             and at ff, -20 C with high resistors (vdd less 0.30 to 0.38 V at every corner)
 cm          equal to the output common mode (no DC current in RC1, RC2)
 pb          0.43 to 0.45 V at ss_cold, 0.46 to 0.48 V at ss_hot, 0.59 to 0.60 V at tt, 0.72 to 0.75 V at ff_cold
-gx1, gx2    equal to pb
-sp, sref    0.23 to 0.28 V in stage 1 (held by the servo), in stage 2 0.15 to 0.16 V at 1.08 V,
-            0.31 V at tt, 0.45 to 0.46 V at 1.32 V
-inp, inn    follower and ref_filter levels in stage 1, stage 1 output level in stage 2
+gx1, gx2    equal to pb, and so are gy1, gy2
+sp, sref    0.23 to 0.28 V (held by the servo)
+inp, inn    follower and ref_filter levels
 ib          0.28 to 0.38 V
 vgain       0 V to vdd, no DC current
 Bleeder Vsd 0.30 to 0.38 V against a Vdsat of 0.19 to 0.24 V. MF 14 to 22 uA.
-Tails 1.3 to 2.1 mA. The stage 2 tails sit at their Vdsat (0.16 V) at ss_hot.
+Tails 1.3 to 2.1 mA.
 Stage current 2.6 to 3.1 mA at 1.08 V, 3.3 to 3.4 mA at tt, 3.5 to 4.2 mA at 1.32 V (tails, MR and MS).
 Output polarity: outp - outn follows inp - inn.} -900 920 0 0 0.3 0.3 {}
