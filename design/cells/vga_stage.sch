@@ -176,7 +176,7 @@ C {lab_pin.sym} 100 450 0 1 {name=l51 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 100 510 0 1 {name=l52 sig_type=std_logic lab=sref}
 T {CS cap_cmim 4.5e-6x4.5e-6
 30 fF. Its zero with RS offsets the output
-pole at minimum gain. 69 fF peaked 0.7 dB
+pole at minimum gain. 69 fF peaked 0.8 dB
 at ss_cold once the buffer was made faster} 140 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 480 0 0 {name=MV l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 450 0 1 {name=l53 sig_type=std_logic lab=sp}

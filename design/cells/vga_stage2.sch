@@ -74,7 +74,7 @@ C {lab_pin.sym} 920 -300 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {MS 8u/0.5u ng=1
 MR x 0.4, about 20 uA for MF. Less current
 raises Vsd of the bleeders and lowers the
-tails of the next stage at ss_hot} 960 -320 0 0 0.2 0.2 {}
+buffer output and the Vds of its sinks} 960 -320 0 0 0.2 0.2 {}
 T {CROSS-COUPLED PEAKING BLEEDERS} -400 -160 0 0 0.25 0.25 {}
 T {Each gate follows the opposite output above about 1 GHz, so the pair adds a negative
 conductance there and acts as shunt peaking. At DC the gates sit on pb.} -400 -140 0 0 0.2 0.2 {}
