@@ -56,7 +56,7 @@ doc/tia_pair_layout.png: build/gds/tia_pair.gds layout/picture.py
 
 test: pytest signoff pending
 
-pytest: netlists venv
+pytest: netlists venv layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists venv layout

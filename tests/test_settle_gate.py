@@ -23,11 +23,13 @@ def run_ac(project):
 @pytest.fixture(scope="module")
 def project(tmp_path_factory):
     netlists = ROOT / "build" / "netlist"
-    assert netlists.is_dir(), "build the netlists first (make)"
+    layouts = ROOT / "build" / "gds"
+    assert netlists.is_dir() and layouts.is_dir(), "build the netlists and the layout first (make)"
     copy = tmp_path_factory.mktemp("project")
     for name in COPIED:
         shutil.copytree(ROOT / name, copy / name)
     shutil.copytree(netlists, copy / "build" / "netlist")
+    shutil.copytree(layouts, copy / "build" / "gds")
     # the posts run the project's Python from build/venv
     (copy / "build" / "venv").symlink_to(ROOT / "build" / "venv")
     return copy
