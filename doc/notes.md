@@ -30,6 +30,10 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **Neutralization and shunt peaking against temperature.** Both grow with stage gain, so they peak first at the cold corners. CN of 9 um plates gave 7% more bandwidth at ss_hot but 2.6 dB of peaking at ss_cold, and 7 um plates lost 10%.
 - **Output buffer current.** Sinks of 1 mA instead of 1.6 mA give the sinks 25 mV more room at 1.08 V for 2% of bandwidth at maximum gain.
 - **Smaller triode device.** MV of 100 um or 80 um lowered the maximum gain by 0.5 to 0.8 dB but also the upper corner (ss_hot 0.966 to 0.950 and 0.939 GHz), because its capacitance between the sources helps at high frequency.
+- **Bandwidth at maximum gain after the longer Rf.** The chain reached only 0.966 GHz at ss_hot and 0.997 GHz at ss_cold. Stage 2 became its own cell with a 110 um pair and smaller neutralization, which loads stage 1 less, and the cross-coupled devices' gate resistors became 0.5 um of rppd in series with 22.5 um of rsil, so the shunt peaking grows when hot and falls when cold. The worst locked corner is now 1.031 GHz. Gate resistors mostly of rsil (25 um) peaked ss_hot 0.81 dB, and 0.85 um rppd with 17 um rsil peaked ff_cold_high_res 0.3 dB more for 1.2% at ss_cold.
+- **More stage-2 tail current.** 11 to 25% more raised the upper corner 4 to 10% but lifted the minimum gain at ss_hot to 57.6 to 62 dBOhm, because at 1.08 V and 85 C the stage-2 tails sit in triode and their low output resistance shunts RS. Tails of 900 to 1200 um removed that tilt but cost 7% of bandwidth through their drain capacitance.
+- **Buffer density and bleeder shift.** A buffer of 200 um at 1.3 mA gave 1.3% more bandwidth than 220 um but left the sinks 90 mV over the tone at ss_cold. More bleeder-shift current (MS 11 um) lowered the minimum gain 0.4 to 0.7 dB, raised the light for 500 mVpp and took HD3 at ss_cold to -30.8 dBc.
+- **Follower current.** More follower current moved the chain's upper corner by less than 0.2%, so the follower is unchanged.
 
 ## Offset transconductor and common-mode servo
 
