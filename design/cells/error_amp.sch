@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 -270 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} -20 -240 0 0 {name=l14 lab=ib}
 C {lab_pin.sym} 20 -210 0 1 {name=l15 lab=cf}
 C {lab_pin.sym} 20 -240 0 1 {name=l16 lab=vdd}
-T {tail ~15 nA: Gm ~0.1 uS, crossover 8 to 40 kHz over corners} 60 -290 0 0 0.2 0.2 {}
+T {tail ~15 nA: Gm ~0.1 uS, crossover 8 to 40 kHz at maximum gain} 60 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=Mf1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l17 lab=cf}
 C {lab_pin.sym} 280 -100 0 0 {name=l18 lab=gfp}
@@ -57,18 +57,18 @@ C {lab_pin.sym} 320 120 0 1 {name=l25 lab=f}
 C {lab_pin.sym} 280 150 0 0 {name=l26 lab=f}
 C {lab_pin.sym} 320 180 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 320 150 0 1 {name=l28 lab=vss}
-T {1/gm ~4 MOhm with Cc: fast path high-passed near 10 kHz} 360 100 0 0 0.2 0.2 {}
+T {1/gm ~4 MOhm with Cc: fast path high-passed near 8 kHz} 360 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 150 0 0 {name=Cc model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 120 0 1 {name=l29 lab=f}
 C {lab_pin.sym} 700 180 0 1 {name=l30 lab=ctrl}
 T {Cc 5 pF} 760 100 0 0 0.2 0.2 {}
 T {SLOW PRECISE OTA} 1100 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -240 0 0 {name=Mt l=40u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -240 0 0 {name=Mt l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -270 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1080 -240 0 0 {name=l32 lab=ib}
 C {lab_pin.sym} 1120 -210 0 1 {name=l33 lab=ct}
 C {lab_pin.sym} 1120 -240 0 1 {name=l34 lab=vdd}
-T {tail ~50 nA: Gm ~0.07 uS, well below the fast path} 1160 -290 0 0 0.2 0.2 {}
+T {tail ~0.2 uA: Gm ~0.15 uS at DC, near the fast path's} 1160 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -100 0 0 {name=Mi1 l=4u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -130 0 1 {name=l35 lab=ct}
 C {lab_pin.sym} 1080 -100 0 0 {name=l36 lab=gsp}
@@ -86,38 +86,38 @@ C {lab_pin.sym} 1120 120 0 1 {name=l43 lab=d1}
 C {lab_pin.sym} 1080 150 0 0 {name=l44 lab=d1}
 C {lab_pin.sym} 1120 180 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1120 150 0 1 {name=l46 lab=vss}
-T {ten 0.15 um fingers against one at the output: an exact 1:10 ratio} 1160 100 0 0 0.2 0.2 {}
+T {ten 0.15 um x 32 um fingers against one of twice the length: 1:20, and ~10 nA a finger keeps Vgs above 0.15 V at ff, 85 C} 1160 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 150 0 0 {name=Mn2 l=32u w=1.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 120 0 1 {name=l47 lab=d2}
 C {lab_pin.sym} 1380 150 0 0 {name=l48 lab=d2}
 C {lab_pin.sym} 1420 180 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 1420 150 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=Mn3 l=32u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=Mn3 l=64u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 120 0 1 {name=l51 lab=y}
 C {lab_pin.sym} 1680 150 0 0 {name=l52 lab=d2}
 C {lab_pin.sym} 1720 180 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 1720 150 0 1 {name=l54 lab=vss}
-T {one-tenth mirrors} 1760 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 150 0 0 {name=Mn4 l=32u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one-twentieth mirrors, 9.6 um2 for matching} 1760 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 150 0 0 {name=Mn4 l=64u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 120 0 1 {name=l55 lab=pm}
 C {lab_pin.sym} 1980 150 0 0 {name=l56 lab=d1}
 C {lab_pin.sym} 2020 180 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 2020 150 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -240 0 0 {name=Mp1 l=32u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -240 0 0 {name=Mp1 l=64u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -270 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1980 -240 0 0 {name=l60 lab=pm}
 C {lab_pin.sym} 2020 -210 0 1 {name=l61 lab=pm}
 C {lab_pin.sym} 2020 -240 0 1 {name=l62 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -240 0 0 {name=Mp2 l=32u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -240 0 0 {name=Mp2 l=64u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -270 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1680 -240 0 0 {name=l64 lab=pm}
 C {lab_pin.sym} 1720 -210 0 1 {name=l65 lab=y}
 C {lab_pin.sym} 1720 -240 0 1 {name=l66 lab=vdd}
 T {rail-to-rail y, 0.1 V to vdd - 0.15 V} 1760 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2300 -100 0 0 {name=Ry w=0.5e-6 l=368e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2300 -100 0 0 {name=Ry w=0.5e-6 l=736e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 -130 0 1 {name=l67 lab=y}
 C {lab_pin.sym} 2300 -70 0 1 {name=l68 lab=ctrl}
-T {1 MOhm with Cy: slow path rolled off above 16 kHz, so its mirror poles stay out of the crossover} 2360 -150 0 0 0.2 0.2 {}
+T {2 MOhm with Cy: slow path rolled off above 8 kHz, where the fast path takes over, so the two sum flat and the mirror poles stay out of the crossover} 2360 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 150 0 0 {name=Cy model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 120 0 1 {name=l69 lab=y}
 C {lab_pin.sym} 2300 180 0 1 {name=l70 lab=vss}
@@ -128,4 +128,4 @@ C {lab_pin.sym} 2600 180 0 1 {name=l72 lab=vss}
 T {C_int 20 pF} 2660 100 0 0 0.2 0.2 {}
 T {outp, outn ~0.2 to 0.5 V; gfp, gsp alike; cf ~0.45 to 0.75 V; f ~0.1 to 0.2 V} -500 400 0 0 0.25 0.25 {}
 T {ct ~0.45 to 0.75 V; d1, d2 ~0.15 to 0.26 V; pm ~vdd - 0.4 V; y = ctrl at DC} -500 430 0 0 0.25 0.25 {}
-T {ctrl ~0.1 (ss_cold) to 0.36 V (ff_cold) in the dark, up to +0.25 V at full light} -500 460 0 0 0.25 0.25 {}
+T {ctrl ~0.2 V in the dark (crf), up to 0.6 V at full light} -500 460 0 0 0.25 0.25 {}

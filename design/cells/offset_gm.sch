@@ -47,11 +47,11 @@ C {lab_pin.sym} 770 -130 0 1 {name=l59 lab=sig}
 C {lab_pin.sym} 730 -100 0 0 {name=l60 lab=ctrl}
 C {lab_pin.sym} 770 -70 0 1 {name=l61 lab=sk}
 C {lab_pin.sym} 770 -100 0 1 {name=l62 lab=vss}
-T {takes current out of sig at full light when the PMOS side runs dry (fast, hot, up to 0.2 mA); off in the dark} 810 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 770 100 0 0 {name=Rk w=1e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {takes current out of sig at full light when the PMOS side runs dry (fast, hot); off in the dark} 810 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 770 100 0 0 {name=Rk w=2e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 770 70 0 1 {name=l63 lab=sk}
 C {lab_pin.sym} 770 130 0 1 {name=l64 lab=vss}
-T {540 Ohm: soft turn-on} 830 50 0 0 0.2 0.2 {}
+T {270 Ohm: soft turn-on, and up to 0.8 mA at ff, 85 C, 1.08 V with high resistors, where the minimum gain needs the most light} 830 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 -420 0 0 {name=Ct model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 -450 0 1 {name=l65 lab=t}
 C {lab_pin.sym} 650 -390 0 1 {name=l66 lab=vdd}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 20 330 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l82 lab=vss}
 T {diode for the 50 uA into ib} 60 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=Mn1 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 270 0 1 {name=l83 lab=cref}
+C {lab_pin.sym} 320 270 0 1 {name=l83 lab=rc}
 C {lab_pin.sym} 280 300 0 0 {name=l84 lab=ib}
 C {lab_pin.sym} 320 330 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 320 300 0 1 {name=l86 lab=vss}
@@ -101,23 +101,29 @@ C {lab_pin.sym} 580 550 0 0 {name=l92 lab=pd}
 C {lab_pin.sym} 620 580 0 1 {name=l93 lab=pd}
 C {lab_pin.sym} 620 550 0 1 {name=l94 lab=vdd}
 T {CTRL REFERENCE} 0 450 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 550 0 0 {name=Rc w=1e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 520 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} 0 580 0 1 {name=l96 lab=rc}
-T {18 kOhm x 25 uA: tail headroom plus the Rr drop} 60 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=Mc l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 720 0 1 {name=l97 lab=rc}
-C {lab_pin.sym} -20 750 0 0 {name=l98 lab=cref}
-C {lab_pin.sym} 20 780 0 1 {name=l99 lab=cref}
-C {lab_pin.sym} 20 750 0 1 {name=l100 lab=rc}
-T {Ms/Mr scaled 1:25} 60 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 550 0 0 {name=Mc l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 520 0 1 {name=l95 lab=vdd}
+C {lab_pin.sym} -20 550 0 0 {name=l96 lab=rc}
+C {lab_pin.sym} 20 580 0 1 {name=l97 lab=rc}
+C {lab_pin.sym} 20 550 0 1 {name=l100 lab=vdd}
+T {diode for the 25 uA of Mn1} 60 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=Mco l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 720 0 1 {name=l98 lab=vdd}
+C {lab_pin.sym} -20 750 0 0 {name=l99 lab=rc}
+C {lab_pin.sym} 20 780 0 1 {name=l105a lab=cref}
+C {lab_pin.sym} 20 750 0 1 {name=l106a lab=vdd}
+T {L = 2 um: low gm, so little mirror noise on cref} 60 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -200 900 0 0 {name=Rc w=1e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 870 0 1 {name=l107a lab=cref}
+C {lab_pin.sym} -200 930 0 1 {name=l108a lab=vss}
+T {7.8 kOhm x 25 uA: ctrl near 0.2 V in the dark at every corner. Referred to vss, not vdd, so ctrl does not climb with vdd and Mk stays off in the dark} -140 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 750 0 0 {name=Rcf w=0.5e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 720 0 1 {name=l101 lab=cref}
 C {lab_pin.sym} 300 780 0 1 {name=l102 lab=crf}
 T {55 kOhm with 5 pF: reference noise cut above 600 kHz} 360 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 950 0 0 {name=Ccf model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 920 0 1 {name=l103 lab=crf}
-C {lab_pin.sym} 300 980 0 1 {name=l104 lab=vdd}
+C {lab_pin.sym} 300 980 0 1 {name=l104 lab=vss}
 T {COMMON-MODE SERVO OTA} 1000 180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 300 0 0 {name=Mpt l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 1 {name=l105 lab=vdd}
@@ -130,8 +136,8 @@ C {lab_pin.sym} 1020 520 0 1 {name=l109 lab=ct}
 C {lab_pin.sym} 980 550 0 0 {name=l110 lab=cms}
 C {lab_pin.sym} 1020 580 0 1 {name=l111 lab=d1}
 C {lab_pin.sym} 1020 550 0 1 {name=l112 lab=vdd}
-T {cms on the diode side, so a high cms raises the tail} 1060 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 550 0 0 {name=Mi2 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cms on the diode side, so a high cms raises the tail. Mi2 twice as wide: the servo holds cms 17 to 28 mV below vref, so the setpoint stays reachable at ff, 85 C, 1.08 V with high resistors, where sref sits near vref with no steering current} 1060 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 550 0 0 {name=Mi2 l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 520 0 1 {name=l113 lab=ct}
 C {lab_pin.sym} 1280 550 0 0 {name=l114 lab=vref}
 C {lab_pin.sym} 1320 580 0 1 {name=l115 lab=cmo}
@@ -150,6 +156,6 @@ C {sg13g2_pr/cap_cmim.sym} 1600 800 0 0 {name=Ccm model=cap_cmim w=100e-6 l=100e
 C {lab_pin.sym} 1600 770 0 1 {name=l125 lab=cmo}
 C {lab_pin.sym} 1600 830 0 1 {name=l126 lab=vss}
 T {15 pF integrator} 1660 750 0 0 0.2 0.2 {}
-T {sig, ref ~0.52 V (0.41 to 0.6); t ~vdd - 0.15 V; ss, rs ~t - 0.23 V} -500 1000 0 0 0.25 0.25 {}
-T {ctrl ~0.1 (ss_cold) to 0.36 V (ff_cold) dark, up to +0.25 V at full light; cref alike} -500 1030 0 0 0.25 0.25 {}
-T {cms ~0.24 V; cmo, cmi ~0.45 to 0.6 V; tg ~vdd - 0.55 V} -500 1060 0 0 0.25 0.25 {}
+T {sig, ref ~0.52 V (0.41 to 0.6); t ~0.45 to 0.93 V (vdd - 0.15 V at ss_cold); ss, rs ~t - 0.1 V} -500 1000 0 0 0.25 0.25 {}
+T {ctrl ~0.2 V dark (0.19 to 0.23), up to 0.6 V at full light; cref, crf alike} -500 1030 0 0 0.25 0.25 {}
+T {cms ~0.21 to 0.25 V; cmo, cmi ~0.45 to 0.6 V; tg ~vdd - 0.55 V} -500 1060 0 0 0.25 0.25 {}
