@@ -25,6 +25,7 @@ C {lab_pin.sym} 500 -570 0 1 {name=l5 lab=outp}
 C {lab_pin.sym} 500 -510 0 1 {name=l6 lab=gfp}
 T {100 kOhm: 0.02 pF of fast gates, pole near 80 MHz} 560 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 800 -540 0 0 {name=Rfn w=0.5e-6 l=37e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {same as Rfp} 860 -590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -570 0 1 {name=l7 lab=outn}
 C {lab_pin.sym} 800 -510 0 1 {name=l8 lab=gfn}
 C {sg13g2_pr/rhigh.sym} 1100 -540 0 0 {name=Rsp w=0.5e-6 l=150e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -32,6 +33,7 @@ C {lab_pin.sym} 1100 -570 0 1 {name=l9 lab=outp}
 C {lab_pin.sym} 1100 -510 0 1 {name=l10 lab=gsp}
 T {400 kOhm: hides the 0.4 pF of the slow pair from the outputs} 1160 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1400 -540 0 0 {name=Rsn w=0.5e-6 l=150e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {same as Rsp} 1460 -590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 -570 0 1 {name=l11 lab=outn}
 C {lab_pin.sym} 1400 -510 0 1 {name=l12 lab=gsn}
 T {FAST PATH} 0 -340 0 0 0.3 0.3 {}
@@ -48,6 +50,7 @@ C {lab_pin.sym} 320 -70 0 1 {name=l19 lab=f}
 C {lab_pin.sym} 320 -100 0 1 {name=l20 lab=cf}
 T {small pair: its offset ends in the f diode} 360 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=Mf2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same as Mf1; its drain current is not used} 660 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -130 0 1 {name=l21 lab=cf}
 C {lab_pin.sym} 580 -100 0 0 {name=l22 lab=gfn}
 C {lab_pin.sym} 620 -70 0 1 {name=l23 lab=vss}
@@ -88,6 +91,7 @@ C {lab_pin.sym} 1120 180 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1120 150 0 1 {name=l46 lab=vss}
 T {ten 0.15 um x 32 um fingers against one of twice the length: 1:20, and ~10 nA a finger keeps Vgs above 0.15 V at ff, 85 C} 1160 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 150 0 0 {name=Mn2 l=32u w=1.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as Mn1} 1460 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 120 0 1 {name=l47 lab=d2}
 C {lab_pin.sym} 1380 150 0 0 {name=l48 lab=d2}
 C {lab_pin.sym} 1420 180 0 1 {name=l49 lab=vss}
@@ -99,11 +103,13 @@ C {lab_pin.sym} 1720 180 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 1720 150 0 1 {name=l54 lab=vss}
 T {one-twentieth mirrors, 9.6 um2 for matching} 1760 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 150 0 0 {name=Mn4 l=64u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as Mn3} 2060 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 120 0 1 {name=l55 lab=pm}
 C {lab_pin.sym} 1980 150 0 0 {name=l56 lab=d1}
 C {lab_pin.sym} 2020 180 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 2020 150 0 1 {name=l58 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -240 0 0 {name=Mp1 l=64u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode of the output mirror, same as Mp2} 2060 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 -270 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1980 -240 0 0 {name=l60 lab=pm}
 C {lab_pin.sym} 2020 -210 0 1 {name=l61 lab=pm}
@@ -127,5 +133,5 @@ C {lab_pin.sym} 2600 120 0 1 {name=l71 lab=ctrl}
 C {lab_pin.sym} 2600 180 0 1 {name=l72 lab=vss}
 T {C_int 20 pF} 2660 100 0 0 0.2 0.2 {}
 T {outp, outn ~0.2 to 0.5 V; gfp, gsp alike; cf ~0.45 to 0.75 V; f ~0.1 to 0.2 V} -500 400 0 0 0.25 0.25 {}
-T {ct ~0.45 to 0.75 V; d1, d2 ~0.15 to 0.26 V; pm ~vdd - 0.4 V; y = ctrl at DC} -500 430 0 0 0.25 0.25 {}
+T {ct ~0.45 to 0.75 V; d1, d2 ~0.15 to 0.32 V; pm ~vdd - 0.45 to 0.6 V; y = ctrl at DC} -500 430 0 0 0.25 0.25 {}
 T {ctrl ~0.2 V in the dark (crf), up to 0.6 V at full light} -500 460 0 0 0.25 0.25 {}

@@ -158,4 +158,4 @@ C {lab_pin.sym} 1600 830 0 1 {name=l126 lab=vss}
 T {15 pF integrator} 1660 750 0 0 0.2 0.2 {}
 T {sig, ref ~0.52 V (0.41 to 0.6); t ~0.45 to 0.93 V (vdd - 0.15 V at ss_cold); ss, rs ~t - 0.1 V} -500 1000 0 0 0.25 0.25 {}
 T {ctrl ~0.2 V dark (0.19 to 0.23), up to 0.6 V at full light; cref, crf alike} -500 1030 0 0 0.25 0.25 {}
-T {cms ~0.21 to 0.25 V; cmo, cmi ~0.45 to 0.6 V; tg ~vdd - 0.55 V} -500 1060 0 0 0.25 0.25 {}
+T {cms ~0.21 to 0.25 V; cmo, cmi ~0.15 (ff, 85 C, high resistors) to 0.52 V; tg ~vdd - 0.55 V} -500 1060 0 0 0.25 0.25 {}
