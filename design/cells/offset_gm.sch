@@ -136,8 +136,8 @@ C {lab_pin.sym} 1020 520 0 1 {name=l109 lab=ct}
 C {lab_pin.sym} 980 550 0 0 {name=l110 lab=cms}
 C {lab_pin.sym} 1020 580 0 1 {name=l111 lab=d1}
 C {lab_pin.sym} 1020 550 0 1 {name=l112 lab=vdd}
-T {cms on the diode side, so a high cms raises the tail. Mi2 twice as wide: the servo holds cms 17 to 28 mV below vref, so the setpoint stays reachable at ff, 85 C, 1.08 V with high resistors, where sref sits near vref with no steering current} 1060 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 550 0 0 {name=Mi2 l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cms on the diode side, so a high cms raises the tail} 1060 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 550 0 0 {name=Mi2 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 520 0 1 {name=l113 lab=ct}
 C {lab_pin.sym} 1280 550 0 0 {name=l114 lab=vref}
 C {lab_pin.sym} 1320 580 0 1 {name=l115 lab=cmo}
@@ -156,6 +156,26 @@ C {sg13g2_pr/cap_cmim.sym} 1600 800 0 0 {name=Ccm model=cap_cmim w=100e-6 l=100e
 C {lab_pin.sym} 1600 770 0 1 {name=l125 lab=cmo}
 C {lab_pin.sym} 1600 830 0 1 {name=l126 lab=vss}
 T {15 pF integrator} 1660 750 0 0 0.2 0.2 {}
+T {SETPOINT RELIEF AT LOW TAIL CURRENT} 1900 180 0 0 0.3 0.3 {}
+T {At ff, 85 C, 1.08 V with high resistors sref sits below vref with no steering current, so a plain servo rails. Below a tail of about 0.1 mA the excess of Mpf over Mxb flows through Mxc into cmo and lowers the setpoint until the servo holds again. Above it Mxb pulls sh to vss and Mxc is off} 1900 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 350 0 0 {name=Mpf l=40u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 320 0 1 {name=l127 lab=vdd}
+C {lab_pin.sym} 1980 350 0 0 {name=l128 lab=pd}
+C {lab_pin.sym} 2020 380 0 1 {name=l129 lab=sh}
+C {lab_pin.sym} 2020 350 0 1 {name=l130 lab=vdd}
+T {~50 nA from the servo bias} 2060 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=Mxb l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 1 {name=l131 lab=sh}
+C {lab_pin.sym} 1980 600 0 0 {name=l132 lab=cmi}
+C {lab_pin.sym} 2020 630 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 2020 600 0 1 {name=l134 lab=vss}
+T {copies Mx at a small fraction: beats Mpf while the tail carries more than about 0.1 mA} 2060 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 600 0 0 {name=Mxc l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 570 0 1 {name=l135 lab=sh}
+C {lab_pin.sym} 2280 600 0 0 {name=l136 lab=cmo}
+C {lab_pin.sym} 2320 630 0 1 {name=l137 lab=cmo}
+C {lab_pin.sym} 2320 600 0 1 {name=l138 lab=sh}
+T {diode from sh to cmo: passes only the excess, below 1 nA at every locked corner} 2360 550 0 0 0.2 0.2 {}
 T {sig, ref ~0.52 V (0.41 to 0.6); t ~0.45 to 0.93 V (vdd - 0.15 V at ss_cold); ss, rs ~t - 0.1 V} -500 1000 0 0 0.25 0.25 {}
 T {ctrl ~0.2 V dark (0.19 to 0.23), up to 0.6 V at full light; cref, crf alike} -500 1030 0 0 0.25 0.25 {}
-T {cms ~0.21 to 0.25 V; cmo, cmi ~0.15 (ff, 85 C, high resistors) to 0.52 V; tg ~vdd - 0.55 V} -500 1060 0 0 0.25 0.25 {}
+T {cms ~0.23 to 0.26 V (0.256 at ff, 85 C, high resistors); sh ~0 V, ~0.3 V while Mxc conducts; cmo, cmi ~0.15 (ff, 85 C, high resistors) to 0.52 V; tg ~vdd - 0.55 V} -500 1060 0 0 0.25 0.25 {}
