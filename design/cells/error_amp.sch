@@ -96,30 +96,30 @@ C {lab_pin.sym} 1420 120 0 1 {name=l47 lab=d2}
 C {lab_pin.sym} 1380 150 0 0 {name=l48 lab=d2}
 C {lab_pin.sym} 1420 180 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 1420 150 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=Mn3 l=128u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=Mn3 l=128u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 120 0 1 {name=l51 lab=y}
 C {lab_pin.sym} 1680 150 0 0 {name=l52 lab=d2}
 C {lab_pin.sym} 1720 180 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 1720 150 0 1 {name=l54 lab=vss}
-T {one-twentieth mirrors, 38 um2 each: the output devices set most of the offset} 1760 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 150 0 0 {name=Mn4 l=128u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one-twentieth mirrors, two 0.15 um fingers (38 um2) for offset; the finger width matches the diodes, since a single 0.3 um finger ran 1:27} 1760 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 150 0 0 {name=Mn4 l=128u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as Mn3} 2060 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 120 0 1 {name=l55 lab=pm}
 C {lab_pin.sym} 1980 150 0 0 {name=l56 lab=d1}
 C {lab_pin.sym} 2020 180 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 2020 150 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -240 0 0 {name=Mp1 l=128u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -240 0 0 {name=Mp1 l=64u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {diode of the output mirror, same as Mp2} 2060 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 -270 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1980 -240 0 0 {name=l60 lab=pm}
 C {lab_pin.sym} 2020 -210 0 1 {name=l61 lab=pm}
 C {lab_pin.sym} 2020 -240 0 1 {name=l62 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -240 0 0 {name=Mp2 l=128u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -240 0 0 {name=Mp2 l=64u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -270 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1680 -240 0 0 {name=l64 lab=pm}
 C {lab_pin.sym} 1720 -210 0 1 {name=l65 lab=y}
 C {lab_pin.sym} 1720 -240 0 1 {name=l66 lab=vdd}
-T {rail-to-rail y, 0.1 V to vdd - 0.15 V} 1760 -290 0 0 0.2 0.2 {}
+T {rail-to-rail y, 0.1 V to vdd - 0.15 V. Narrow: a larger pm at 5 nA put a pole near the minimum-gain crossover and lifted the response 0.1 dB at ff, 85 C} 1760 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2300 -100 0 0 {name=Ry w=0.5e-6 l=736e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 -130 0 1 {name=l67 lab=y}
 C {lab_pin.sym} 2300 -70 0 1 {name=l68 lab=ctrl}
