@@ -17,10 +17,11 @@ if settled = 1
   .include settle_chain.inc
 end
 if settled = 1
-  tran 5p 60n 20n
+  * 10 ps over 50 ns gave the swing of 5 ps over 60 ns at tt within 0.05 mV in less than half the time
+  tran 10p 50n 30n
   let vout = v(outp) - v(outn)
-  meas tran vmax max vout from=40n to=60n
-  meas tran vmin min vout from=40n to=60n
+  meas tran vmax max vout from=30n to=50n
+  meas tran vmin min vout from=30n to=50n
   let vout_pp_mv = 1e3*(vmax - vmin)
   echo "vout_pp_mv = $&vout_pp_mv"
 end

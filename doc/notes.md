@@ -41,6 +41,9 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **Tail out of headroom at ss_cold.** The TIA input sits at 0.60 V at ss_cold, so the steering pair must carry 1.5 mA. The 600 um tail fell to 0.085 V of Vsd, the servo railed and the servo loop gain collapsed. The tail is now 800 um.
 - **Servo and offset loop interacting.** With the servo crossing near 80 kHz, in the offset loop's range, the chain response showed a 4 dB bump near 250 kHz. The servo OTA now runs at about 50 nA and crosses near 10 kHz.
 - **Signal side that must sink current (ff, 85 C, 1.08 V, full light).** The TIA input is low there, so (Vin - Vout)/Rf is smaller than the average photocurrent and the source-only pair would have to take current out of the signal input. An NMOS device on ctrl with 1 kOhm of degeneration takes over as the PMOS side runs dry; it is off in the dark.
+- **ctrl at the edge of the error amplifier's range.** After Rf became 1.4 times longer, ctrl sat at 0.10 V at ss_cold and 0.36 V at ff_cold in the dark with the replica gate's reference hung from vdd. The reference is now 25 uA into 7.8 kOhm to vss, which holds ctrl at 0.19 to 0.23 V in the dark at every corner.
+- **Servo railed at ff, 85 C, 1.08 V, wcs.** There sref lies below vref even with no steering current. A fixed servo offset (the vref-side device twice as wide) settled it but cost 1.1% of upper corner at tt and 0.3 dB of HD3 at ff_cold. Three small devices now lower the setpoint only when the tail falls below about 0.1 mA; the servo settles there with a 31 uA tail and injects less than 1 nA at every other corner.
+- **Sink railed ctrl at full light.** With 540 Ohm under the NMOS sink, 0.86 mA of light for 500 mVpp at ff, 85 C, 1.08 V, wcs railed ctrl at vdd. 270 Ohm settles it at 0.78 V.
 
 ## Error amplifier and offset loop
 
@@ -50,8 +53,13 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **Starved input pair at 85 C.** With 10 nA a side the offset reached 9 mV at ss_hot and the loop railed at ff, 85 C. The pair runs at about 35 nA a side.
 - **Noise on ctrl.** With the steering pair's 2.2 mS, the total noise on ctrl becomes input current directly, so an RC or a small capacitor on ctrl costs about 0.1 uA (kT/C). The integrator capacitor itself (20 pF) sits on ctrl, which keeps its noise near kT/C of 20 pF. This and a pole of the second stage's output with its filter capacitor (a 4 dB bump near 250 kHz) are why the two-stage version was dropped.
 - **DIBL in the mirrors.** The OTA's NMOS diodes sit at 0.13 to 0.22 V while their outputs see up to 0.8 V; at L = 4 um this gave 12 mV of built-in offset and a gain of 45. Longer mirrors fix both, but at L = 32 um and a few nA the mirror gates made a pole-zero doublet near 40 kHz, in the offset loop's crossover (phase margin 47 degrees at ff_cold). The final OTA runs its pair at 0.1 uA a side and takes one tenth to the output through equal 0.15 um fingers, with narrow PMOS mirrors: 48 to 50 dB of gain, 73 to 83 degrees of margin, 2 to 4 mV of built-in output offset.
-- **Rise below midband.** With any second pole near the offset loop's crossover, the chain's response rises by 1/|1+T| just above the lower corner. It was 4 dB near 250 kHz with the two-stage version and is 0.7 to 1.6 dB near 100 to 200 kHz now. The specification limits peaking above midband only, so this is recorded here and not listed.
+- **Rise below midband read as out of scope.** With any second pole near the offset loop's crossover, the chain's response rises by 1/|1+T| just above the lower corner (4 dB near 250 kHz with the two-stage version, 0.7 to 1.6 dB with the first symmetrical OTA). It was first recorded and not listed, on the reading that peaking means above midband. The specification limits peaking with no band named, and for an equalizer a low-frequency bump is a long tail of intersymbol interference, so the figure now reads the whole sweep and the rise was removed at its cause (see the fast path below).
 - **Servo setpoint.** Raising the setpoint to 0.28 V lowers the current through Rf and frees headroom for more degeneration, but gained only 0.004 uA of noise at ss_hot and made the ff, 85 C full-light case need more sinking. The setpoint stays at 0.24 V.
+- **Mirror poles under the loop's crossover.** The chain rose 1.08 dB near 140 kHz at tt and 1.7 to 2.2 dB at ff_cold at maximum gain. With ctrl held by a source the response was flat within 0.15 dB, and with the servo held it kept its bump, so the rise was the offset loop's own 1/|1+T|. A weak-inversion mirror pole sits only C_int/(C_mirror Zt Gm_o) above the crossover whatever its current, 3.5 to 6 times here against about 30 needed. The crossover now comes from a mirror-free fast path (a small PMOS pair at 15 nA into a diode, coupled to ctrl through 5 pF), and the matched OTA sets only the DC, reaching ctrl through 2 MOhm and 10 pF. The worst rise left is 0.27 dB, at minimum gain at two hot crossings.
+- **Slow path at full Gm.** Without its roll-off the slow OTA brought the rise back to 0.35 to 0.51 dB at tt and ss_hot, and halving the fast path, so that the slow path carried 0.7 of the Gm at the crossover, raised it to 0.4 dB at tt.
+- **Starved slow OTA.** At 25 nA a side its NMOS diodes sat at 70 mV at ff, 85 C, and 0.3 nA of steering-gate leakage over 0.07 uS gave 7.3 mV of offset. It runs 0.1 uA a side with 1:20 mirrors, which gives 3.8 to 4.5 mV of nominal offset there. A 38 um2 PMOS output mirror at 5 nA lifted the minimum-gain response to 0.34 dB at ff, 85 C, so that mirror stays at 9.6 um2.
+- **Narrow devices do not ratio.** A 0.15 um fast tail spread 3.4:1 over corners, a 0.15 um copy of the servo driver ran 4 to 8 times its share, and one 0.3 um finger against 0.15 um diode fingers ran 1:27 instead of 1:20. Long wide tails and equal finger widths fixed all three.
+- **Output isolation.** rhigh of 100 kOhm into the fast pair and 400 kOhm into the slow pair took the amplifier's gates off the outputs, which moved the upper corner at tt and maximum gain from 1.0045 to 1.012 GHz. The amplifier adds 0.05% of the output noise power.
 
 ## Drawn TIA pair
 
