@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by readers who had only the specification and the plan, and again after its architecture changed. Each finding below is a case they worked through that broke the plan, with the fix adopted and the run that now covers it. A second reading of the plan and the specification added findings R13 to R16.
 
-Figures come from the sign-off run ``signoff run signoff/malift.toml`` on the schematic of 2026-12-20 (the closing run of the first-cut chain), unless a single-bench command is named. Single-bench commands run from the project root, for example ``signoff sim signoff/malift.toml light_sweep --corner ss_cold``.
+Figures in rows R1 to R16 come from the sign-off run ``signoff run signoff/malift.toml`` on the schematic of 2026-12-20 (the closing run of the first-cut chain), unless a single-bench command is named; rows R9, R13 and R15 add the figures of the second round. Figures in rows R17 to R27 come from the closing runs of the second round, ``signoff run`` on ``signoff/malift.toml``, ``signoff/crossings.toml`` and ``signoff/tia_pair.toml`` of 2026-12-21, with the drawn and extracted TIA pair in the chain and every other cell as a schematic, unless a single-bench command is named. Single-bench commands run from the project root, for example ``signoff sim signoff/malift.toml light_sweep --corner ss_cold``.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +58,7 @@ Figures come from the sign-off run ``signoff run signoff/malift.toml`` on the sc
      - ref_filter's kT/C was missing from the noise budget.
      - low
      - Counted; C = 10 pF.
-     - noise at ss_hot, contribution by device: ref_filter resistor 1.8%, TIA Rf 21.5%, steering pair 23.7%, other TIA devices 20.5%, VGA1 22.4%, follower 8.3%. Input noise 0.495 uA against 0.45 uA: listed as unmet.
+     - noise at ss_hot, contribution by device: ref_filter resistor 1.8%, TIA Rf 21.5%, steering pair 23.7%, other TIA devices 20.5%, VGA1 22.4%, follower 8.3%. Input noise 0.495 uA against 0.45 uA: listed as unmet. Second round: with Rf 1.4 times longer (R22) the input noise is 0.419 uA at ss_hot, and the row is met.
    * - R10
      - A fixed stack needs about 1.11 V across ss_cold and ss_hot; at ss_hot the VGA1 source reaches 0.046 V on the peak.
      - high
@@ -78,7 +78,7 @@ Figures come from the sign-off run ``signoff run signoff/malift.toml`` on the sc
      - Maximum gain with slow transistors at 85 C and 1.08 V falls below 76 dBOhm with typical or low resistors, a crossing that no locked corner has.
      - medium
      - Not fixed yet. The case gave 74.27 dBOhm when first run; the later VGA rework and the current cells bring it to 75.65 dBOhm. Adding gain everywhere is blocked by the minimum gain at ss_cold (57.33 dBOhm against 58), so the fix is a narrower gain spread over resistor corners.
-     - ``signoff run signoff/crossings.toml``, row transimpedance_max_gain_slow_hot: 75.65 dBOhm with low resistors, 77.25 with typical ones. Listed as unmet.
+     - ``signoff run signoff/crossings.toml``, row transimpedance_max_gain_slow_hot: 75.65 dBOhm with low resistors, 77.25 with typical ones. Listed as unmet. Second round: 77.90 dBOhm with low resistors and 79.78 with typical ones (row transimpedance_max_gain of ``signoff/crossings.toml``, now held at every crossing), met.
    * - R14
      - With fast transistors at 85 C and 1.08 V the signal input needs current taken out at full light, which a source-only pair cannot do.
      - medium
@@ -88,9 +88,90 @@ Figures come from the sign-off run ``signoff run signoff/malift.toml`` on the sc
      - A single inverting peaking stage makes the driven half oppose the direct half, with a right half-plane zero.
      - high
      - A second inversion in the peaking path (PMOS stage into an NMOS active-inductor load), so the driven half adds in phase.
-     - A TIA run with the driven gate tied to the input gave 1.81 GHz against 3.62 GHz with the path (tt, 0.4 pF, one run during the TIA's design). No row checks the zero's side; a planted fault that removes the second inversion is planned with the other planted faults.
+     - A TIA run with the driven gate tied to the input gave 1.81 GHz against 3.62 GHz with the path (tt, 0.4 pF, one run during the TIA's design). Second round: the planted fault tests/faults/peaking_single_inversion.patch joins the coupling capacitor to peak in the schematic and the layout alike; ``signoff run signoff/tia_pair.toml`` sees the row tia_f_high fall from 2.4 GHz to 0.13 to 0.15 GHz.
    * - R16
      - The offset row could be met in the dark, without the light that the loop must remove.
      - medium
      - The offset bench takes each sample in the dark and at the average light for 500 mVpp at that gain, checks the lit point against a short transient, and prints the larger magnitude.
      - offset, 20 samples at each corner and gain: worst 10.1 mV (ss_hot, gain 1, sample 6).
+   * - R17
+     - Fast transistors with high-resistance passives (ff, -20 C, 1.32 V, wcs): the VGA bleeder gates sat on an rhigh drop against PMOS currents, the outputs rose to 1.17 V, the bleeders and cross-coupled devices left saturation, and the maximum gain fell to 67.1 dBOhm.
+     - high
+     - The outputs are averaged through two rhigh with no DC current, and an NMOS follower shifts the average down by its own Vgs onto the bleeder gates, so the output level follows the thresholds and not the rhigh value.
+     - ``signoff run signoff/crossings.toml``, corner ff_cold_high_res (ff, -20 C, 1.32 V, wcs): 55.36 and 84.84 dBOhm at the gain extremes, upper corner 1.54 and 1.27 GHz, HD3 -31.24 and -36.65 dBc (rows transimpedance_min_gain, transimpedance_max_gain, passband_high and hd3_fast_cold_high_res). The VGA outputs sit at 1.00 V there (operating point of the ac bench). Peaking there is 1.42 dB at minimum gain and 1.17 dB at maximum gain, 0.4 pF, and is listed as unmet.
+   * - R18
+     - Fast transistors, 85 C, 1.08 V, low passives: 74.4 dBOhm and 0.965 GHz at maximum gain.
+     - high
+     - Gain plan moved with R22; the corner is ff_hot of ``signoff/crossings.toml`` with ac rows at both gains.
+     - ``signoff run signoff/crossings.toml``, corner ff_hot: 52.33 and 77.43 dBOhm, upper corner 1.19 and 1.02 GHz, peaking 0.26 dB at most, offset 3.5 mV at the light for 500 mVpp.
+   * - R19
+     - Peaking was taken above midband only, while the chain rose 1.08 dB (tt) and 1.71 dB (ff_cold) near 130 to 200 kHz at maximum gain.
+     - high
+     - Peaking is taken over the whole sweep (tests with a bump below midband and its mirror above). With ctrl held by a source the response was flat within 0.15 dB, and with the servo held it kept its bump, so the rise came from the offset loop alone: two mirror poles of the error amplifier near 340 and 640 kHz. The error amplifier now reaches ctrl by a mirror-free fast path (a small pair into a diode, coupled to ctrl through 5 pF) beside the precise slow OTA, which reaches ctrl through 2 MOhm and 10 pF.
+     - ac at every locked corner (``signoff run signoff/malift.toml``, row peaking over the whole sweep): 0.58 dB at most (ss_hot, gain 1, in the upper band). The rise below midband is 0.27 dB at most, at minimum gain at ff_hot and ss_hot_low_res, near the servo's crossover (single-bench ac runs at each crossing). tests/test_ac.py holds a bump of 2.28 dB at 150 kHz and at 500 MHz around a 100 MHz midband. dc_loop: 88.8 to 102.8 degrees at the locked corners, 85.5 to 108.1 at the crossings.
+   * - R20
+     - The error amplifier's 40 um by 4 um input gates put about 0.39 pF on each output.
+     - medium
+     - rhigh of 100 kOhm into the fast pair and 400 kOhm into the slow pair.
+     - ac at tt, maximum gain, single bench before and after the isolation: upper corner 1.0045 to 1.012 GHz. noise at ss_hot: the amplifier is 0.05% of the output noise power. output_offset: 5.66 mV worst over 160 samples.
+   * - R21
+     - Margins of 1% on the upper corner, 0.67 dB on the minimum gain and 0.4 dB on HD3 before the TIA was drawn.
+     - medium
+     - Design targets of 1.1 GHz, 57 dBOhm and -31 dBc at every locked corner and crossing.
+     - Closing runs, with the drawn TIA: upper corner 1.060 GHz worst at the locked corners (ss_cold, gain 1) and 0.934 GHz at the crossing ss_hot_low_res, short of 1.1 GHz; minimum gain 57.17 dBOhm worst (ss_hot), 0.17 dB over the 57 dBOhm target; HD3 -32.24 dBc worst (ff_cold, gain 0), meeting -31 dBc. The rows themselves hold at every locked corner; the crossing misses are listed.
+   * - R22
+     - The maximum gain rested on three absolute rppd values and two gm products, which squeezed both transimpedance rows and, through the level shift, the noise.
+     - medium
+     - Rf 1.4 times longer, as the sensitivity run of the review suggested, and the VGA range moved down by a longer source resistor. The spread itself was not narrowed: a bias that makes gm times the load a resistor ratio (a constant-gm cell) is a new bias scheme, which needs its own review first, and is listed.
+     - noise at ss_hot, gain 1: 0.419 uA (0.495 uA before), so the input-noise row is met. Maximum gain over corners and crossings spans 77.43 (ff_hot) to 84.84 dBOhm (ff_cold_high_res), 7.4 dB; minimum gain 52.33 (ff_hot) to 57.17 dBOhm (ss_hot). The spread is listed as open (vga_gain_spread in the pending list).
+   * - R23
+     - In a fresh shell after ``bash .ci/run``, ``make test`` stopped on a missing pytest and ``signoff sim`` printed no figure, because the virtual environment was on PATH only inside ``.ci/run``.
+     - medium
+     - ``make`` builds ``build/venv`` and every post calls ``build/venv/bin/python``. ``.ci/run`` puts nothing on PATH and runs ``make all`` and ``make test`` as the README gives them.
+     - ``bash .ci/run`` on a clean clone with an empty HOME, then ``make test`` and ``signoff sim signoff/malift.toml ac --corner tt`` in a new shell with the machine's PATH: figures printed. tests/test_settle_gate.py runs ``signoff sim`` in a copy that reaches build/venv the same way.
+   * - R24
+     - The VGA's PMOS bleeders and cross-coupled devices have their gates on pb = output level less the follower's Vgs, so their margin to triode is about the PMOS threshold less that Vgs, by construction. Worked by hand with equal thresholds, the positive half-cycles reach triode and VGA stage 2 alone gives -26.5 to -33 dBc.
+     - high
+     - None in the circuit. With the kit's thresholds the margin is positive: the bleeders sat 0.1 to 0.15 V over Vdsat at every locked and crossing corner in the operating points of the VGA round, and the hd3 bench prints their least Vsd over the tone.
+     - hd3 at every locked corner, least Vsd of the bleeders over the tone (vds_min_vga*_bleeder_*), and HD3 -32.24 dBc worst at both gains. The reviewer's case assumed equal NMOS and PMOS thresholds.
+   * - R25
+     - The servo's setpoint relief compares a 2 um by 40 um copy of the tail drive with 50 nA. Against the 800 um by 0.26 um tail that ratio is 61,500, not 2,000, so the relief would be on at every ordinary tail and pull sref to 0.13 to 0.16 V.
+     - high
+     - None: the relief is keyed to the tail gate through a long device whose threshold differs from the tail's, and in simulation it injects under 1 nA wherever the tail carries more than about 0.1 mA. The hand case assumed equal thresholds.
+     - hd3 at tt, both gains: least sref over the tone 240 mV (single bench). The ac, offset and hd3 benches settle at every locked and crossing corner, and the servo holds at ff_hot_high_res with a 31 uA tail.
+   * - R26
+     - With the VGA outputs near vdd - 0.28 V, VGA stage 2's tails and the output buffer's sinks run short of headroom at ss_cold, 1.08 V (a hand estimate of 0.11 V and 0.065 V in the troughs), and a lower output level would break R24.
+     - medium
+     - None yet. The buffer's sinks run at about 1.25 mA for headroom. The least Vds over the tone at ss_cold, minimum gain, is printed by the hd3 bench; the HD3 row holds.
+     - hd3 at ss_cold, minimum gain: the VGA stage 2 reference-side tail keeps 63 mV and the buffer sink 97 mV over the tone (single-bench runs of the bandwidth round), HD3 -32.2 dBc. Both are under the 0.11 V of the plan; the rows hold.
+   * - R27
+     - The error amplifier's offset: the 1:20 mirrors refer their own threshold mismatch to the input one to one, so the output mirrors (0.15 um by 64 um) dominate and the sigma is 2 to 3 mV, not under 1 mV.
+     - low
+     - The slow OTA's NMOS output mirrors were made four times the area (equal 0.15 um fingers), the PMOS mirror kept at 9.6 um2 for the response at ff, 85 C.
+     - output_offset: 20 samples at each locked corner and gain, dark and lit: 5.66 mV worst (ss_hot, gain 1, sample 13).
+
+Crossings
+---------
+
+The crossings of the specification's ranges were run once with each block's shortest bench, outside CI, on the integrated chain with the drawn TIA: ac, hd3 and offset through ``signoff/crossings.toml``, and tia_stab, dc_loop and cm_loop through a scratch copy of it with those benches added (``signoff sim ... --corner C``). Rows that missed there are kept in ``signoff/crossings.toml`` and listed while unmet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Crossing
+     - Figures
+   * - ss_hot_typ_res (ss, 85 C, 1.08 V, typical passives)
+     - 55.68 / 79.78 dBOhm, upper corner 1.110 / 1.008 GHz, peaking 0.14 dB at most; tia_stab 79.6 deg, dc_loop 87.2 deg, cm_loop 91.1 deg at least; hd3 -34.54 / -40.68 dBc.
+   * - ss_hot_low_res (ss, 85 C, 1.08 V, low passives)
+     - 54.01 / 77.90 dBOhm, upper corner 1.104 / **0.934 GHz** (listed), peaking 0.21 dB at most; tia_stab 80.0, dc_loop 85.5, cm_loop 98.5 deg at least; hd3 -33.16 / -41.38 dBc.
+   * - ff_hot (ff, 85 C, 1.08 V, low passives)
+     - 52.33 / 77.43 dBOhm, upper corner 1.191 / 1.020 GHz, peaking 0.26 dB at most, offset 3.5 mV at the light for 500 mVpp; tia_stab 83.9, dc_loop 88.5, cm_loop 95.5 deg at least; hd3 -33.74 / -40.23 dBc.
+   * - ff_hot_high_res (ff, 85 C, 1.08 V, high passives)
+     - 55.03 / 80.84 dBOhm, upper corner 1.208 / 1.163 GHz, peaking 1.00 dB at minimum gain (0.4 pF); tia_stab 84.4, dc_loop 85.5, cm_loop 102.9 deg at least; hd3 -34.21 / -38.51 dBc.
+   * - ff_cold_high_res (ff, -20 C, 1.32 V, high passives)
+     - 55.36 / 84.84 dBOhm, upper corner 1.540 / 1.274 GHz, **peaking 1.42 / 1.17 dB** (listed), HD3 -31.24 / -36.65 dBc; tia_stab 82.0, dc_loop 87.2, cm_loop 84.2 deg at least.
+   * - ss_cold (locked)
+     - see the closing run of ``signoff/malift.toml``.
+
+Figures are given at minimum / maximum gain with 0.4 pF; stability at 0.4 pF and 1 pF, dark and lit for tia_stab.

@@ -74,8 +74,10 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 
 ## Attempts on rows still unmet
 
-- **Input-referred noise (0.45 uA).** Attempt 1: filters on the steering pair's reference gate, the tail gate, ctrl and the follower's mirror gate, and lower active-inductor gate resistors in the TIA's peaking path: 0.90 to 0.49 uA at tt and 0.51 uA at ss_hot. Attempt 2: 10 pF on the steering tail node and a wider steering pair: 0.509 to 0.507 uA at ss_hot (a setpoint of 0.28 V gave 0.503 uA and was dropped). Attempt 3: more current in the peaking path's second stage and in the follower (0.9 mA, L = 1 um mirror): 0.523 to 0.477 uA at ss_hot, measured with the third VGA rework in place, which had raised it to 0.523 uA. The larger VGA peaking capacitors that then brought the upper corner to 1 GHz widened the noise band, and the closing sign-off run gives 0.495 uA at ss_hot. At ss_hot the TIA's Rf is 21.5% of the output noise power, the steering pair 23.7% and VGA stage 1 22.4%, so each has to give way; the remaining lever is the architecture's split between Rf and the steering pair's DC current.
-- **Maximum gain at ss, 85 C, 1.08 V with low resistors (76 dBOhm).** 74.27 dBOhm when first run, 75.30 after the third VGA rework, 75.65 with the closing cells. The minimum gain at ss_cold (57.33 dBOhm) caps the gain that can be added everywhere, so the spread over resistor corners has to narrow.
+- **Input-referred noise (0.45 uA), now met.** Three attempts of the first round brought it from 0.90 to 0.495 uA at ss_hot (filters on the steering pair's gates, ctrl and the follower mirror, quieter peaking-path resistors, more current in the peaking path's second stage and the follower). At ss_hot the TIA's Rf, the steering pair and VGA stage 1 shared the rest. The fourth, Rf 1.4 times longer, put more of the transimpedance in the TIA and less DC current through Rf, and gives 0.419 uA at ss_hot in the closing run.
+- **Maximum gain with slow transistors at 85 C and 1.08 V, now met.** 74.27 dBOhm when first run, 75.30 after the third VGA rework, 75.65 with the first-cut cells, and 77.90 dBOhm with low resistors (79.78 typical) once Rf was 1.4 times longer and the VGA's range was moved.
+- **Upper corner with slow transistors, 85 C, 1.08 V and low resistors (crossing, 1.0 GHz), unmet.** Attempt 1, the VGA rework of the second round (bleeder gates from a follower, narrower pair, longer RS): 0.80 to 0.833 GHz at maximum gain. Attempt 2, stage 2 as its own cell with a narrower pair and gate resistors partly of rsil: 0.899 GHz. Attempt 3, the TIA's peaking path resized for bandwidth and the error amplifier's gates taken off the outputs: 0.934 GHz in the closing run. The locked corners reach 1.060 GHz and the other crossings 1.008 GHz or more. The low resistors lower every stage's load and gain-bandwidth at the slow, hot corner, and the VGA's gain spread (7.4 dB at maximum gain) stops more neutralization, which would peak the cold corners first.
+- **Peaking with fast transistors, -20 C, 1.32 V and high resistors (crossing, 1 dB), unmet.** Attempt 1, the VGA's output level fixed (R17): the corner simulates at all, with 1.92 dB at minimum gain and 1.63 dB at maximum gain. Attempt 2, gate resistors partly of rsil so that the shunt peaking falls when cold: 1.36 and 1.14 dB. Attempt 3, a smaller source capacitor in stage 1 (30 fF to 18 fF and 14 fF, single-bench ac runs at that crossing): 1.42 to 1.32 and 1.27 dB at minimum gain and unchanged at maximum gain, for 2% of the minimum-gain upper corner at ss_hot, so it was not kept. The closing run gives 1.42 and 1.17 dB. This corner has the most stage gain (84.8 dBOhm), so the peaking that the slow, hot corners need for their upper corner is largest here. Both crossing misses come back to the gain spread, which a bias making gm times the load a resistor ratio would narrow; that is a new bias scheme and is listed for its own review.
 
 ## Testbenches
 
