@@ -9,6 +9,8 @@ iloop 0 loop_p dc 0 ac 0
 .control
 set num_threads=1
 op
+let op_vos_mv = 1e3*(v(outp) - v(outn))
+let op_vdd = v(vdd)
 let op_ctrl_v = v(loop_p)
 let op_cm_v = v(cm)
 .include settle.inc

@@ -17,8 +17,8 @@ if settled = 1
   .include settle_chain.inc
 end
 if settled = 1
-  * 10 ps over 50 ns gave the swing of 5 ps over 60 ns at tt within 0.05 mV in less than half the time
-  tran 10p 50n 30n
+  * 20 ps over 50 ns gave the swing of 5 ps over 60 ns at tt within 0.1 mV in a quarter of the time
+  tran 20p 50n 30n
   let vout = v(outp) - v(outn)
   meas tran vmax max vout from=30n to=50n
   meas tran vmin min vout from=30n to=50n

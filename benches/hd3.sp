@@ -24,8 +24,8 @@ if settled = 1
   .include settle_chain.inc
 end
 if settled = 1
-  * 10 ps and a 10 ns lead-in hold HD3 within 0.01 dB of 5 ps and 30 ns at tt, at half the run time
-  tran 10p 50n 5n
+  * 20 ps and a 10 ns lead-in held HD3 within 0.01 dB of 5 ps and 30 ns (tt and ff_cold) in a quarter of the time
+  tran 20p 50n 5n
   * each stage output too, for the stage figures
   write hd3.raw v(outp) v(outn) v(xdut.xcore.tia_sig) v(xdut.xcore.tia_ref) v(xdut.xcore.fol_sig) v(xdut.xcore.fil_ref) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.xcore.v2p) v(xdut.xcore.v2n)
   .include margins.inc

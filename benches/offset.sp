@@ -16,15 +16,19 @@ if settled = 1
   let iavg = idk + 0.25/zt_mid
   alter @ipd[dc] = iavg
   alter @ipd[sin] = [ $&iavg 0 200meg ]
-  op
-  .include settle_chain.inc
+  * The lit operating point is the transient's own starting point, checked as the dark
+  * one, and it must hold over the transient. A separate op would solve the same point
+  * once more. 100 ns at a 5 ns step gave the drift of 300 ns at 0.1 ns (under 1e-5 mV at tt).
+  tran 5n 100n
+  let op_vos_mv = 1e3*(v(outp)[0] - v(outn)[0])
+  let op_vdd = v(vdd)[0]
+  let op_ctrl_v = v(xdut.ctrl)[0]
+  let op_cm_v = v(xdut.cm)[0]
+  .include settle.inc
 end
 if settled = 1
-  let vos_light = v(outp) - v(outn)
+  let vos_light = v(outp)[0] - v(outn)[0]
   set vos_light_s = "$&vos_light"
-  * the lit operating point must hold in a short transient from it
-  * 100 ns at a 5 ns step gave the same drift as 300 ns at 0.1 ns at tt (under 1e-5 mV) in a third of the time
-  tran 5n 100n
   let vos_end = v(outp)[length(v(outp))-1] - v(outn)[length(v(outn))-1]
   let drift_mv = 1e3*abs(vos_end - $vos_light_s)
   echo "op_drift_mv = $&drift_mv"

@@ -1,10 +1,8 @@
 * SETTLE CHECK
 * A failed operating point falls back to a transient and leaves the loops railed,
 * so every figure below is gated on a settled offset loop and servo. The deck
-* sets op_ctrl_v and op_cm_v from its own probes first; settle_chain.inc does
-* that for the malift instance.
-let op_vos_mv = 1e3*(v(outp) - v(outn))
-let op_vdd = v(vdd)
+* sets op_vos_mv, op_vdd, op_ctrl_v and op_cm_v from its own probes first;
+* settle_chain.inc does that for the malift instance after an op.
 echo "op_vos_mv = $&op_vos_mv"
 echo "op_ctrl_v = $&op_ctrl_v"
 echo "op_cm_v = $&op_cm_v"

@@ -11,6 +11,8 @@ iloop 0 iin dc 0 ac 0
 .control
 set num_threads=1
 op
+let op_vos_mv = 1e3*(v(outp) - v(outn))
+let op_vdd = v(vdd)
 let op_ctrl_v = v(ctrl)
 let op_cm_v = v(cm)
 .include settle.inc
