@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the specification and the plan, and again after its architecture changed. Each finding below is a case they worked through that broke the plan, with the fix adopted and the run that now covers it. A second reading of the plan and the specification added findings R13 to R16.
+The plan was reviewed before any design work by readers who had only the specification and the plan, and again after its architecture changed. Each finding below is a case they worked through that broke the plan, with the fix adopted and the run that now covers it. A second reading of the plan and the specification added findings R13 to R16. Rows R17 to R23 are the review cases of the first-cut chain, worked on the landed design. Rows R24 to R27 are the findings of one fresh reviewer who had only the specification and the changed plan of the second round (the error amplifier's two paths, the servo's setpoint relief, the VGA's follower level shift and the longer Rf) and worked it by hand. That review was held after first cuts of those cells had run in simulation, not before, and each of its cases was then checked against the simulated cells.
 
 Figures in rows R1 to R16 come from the sign-off run ``signoff run signoff/malift.toml`` on the schematic of 2026-12-20 (the closing run of the first-cut chain), unless a single-bench command is named; rows R9, R13 and R15 add the figures of the second round. Figures in rows R17 to R27 come from the closing runs of the second round, ``signoff run`` on ``signoff/malift.toml``, ``signoff/crossings.toml`` and ``signoff/tia_pair.toml`` of 2026-12-21, with the drawn and extracted TIA pair in the chain and every other cell as a schematic, unless a single-bench command is named. Single-bench commands run from the project root, for example ``signoff sim signoff/malift.toml light_sweep --corner ss_cold``.
 

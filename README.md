@@ -38,27 +38,27 @@ Figures from the closing sign-off runs of 2026-12-21 (@RUNNOTE@), worst over the
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Transimpedance, minimum gain | at most 58 dBOhm | @ZMIN@ | ss_hot (tt @ZMIN_TT@) | met |
-| Transimpedance, maximum gain | at least 76 dBOhm | @ZMAX@ | ss_hot (tt @ZMAX_TT@) | met |
-| Lower -3 dB corner | at most 200 kHz | @FLOW@ | ff_cold, maximum gain | met |
-| Upper -3 dB corner, 0.4 pF | at least 1.0 GHz | @FHIGH@ | ss_cold, maximum gain | met |
-| Peaking over the whole response, 0.4 pF and 1 pF | at most 1 dB | @PEAK@ | ss_hot, maximum gain, 0.4 pF | met |
-| HD3, 200 MHz, 500 mVpp | at most -30 dBc | @HD3@ | ff_cold, minimum gain | met |
-| Input-referred noise to 1 GHz | at most 0.45 uA | @NOISE@ | ss_hot (tt @NOISE_TT@) | met |
-| Output offset, 20 samples per corner and gain | at most 15 mV | @VOS@ | @VOS_WHERE@ | met |
-| Power | at most 45 mW | @POWER@ | tt | met |
-| Output swing, 80 uApp at 200 MHz, maximum gain | at least 400 mV | @FUNC_TT@ at tt, @FUNC@ worst | ss_hot | met |
-| TIA loop phase margin, 0.4 pF and 1 pF | at least 45 deg | @PM_TIA@ | ss_cold, 0.4 pF | met |
-| Offset loop phase margin | at least 45 deg | @PM_DC@ | ss_cold, minimum gain | met |
-| Common-mode servo phase margin | at least 45 deg | @PM_CM@ | ff_cold, minimum gain | met |
+| Transimpedance, minimum gain | at most 58 dBOhm | 57.17 dBOhm | ss_hot (tt 54.67) | met |
+| Transimpedance, maximum gain | at least 76 dBOhm | 81.32 dBOhm | ss_hot (tt 81.60) | met |
+| Lower -3 dB corner | at most 200 kHz | 35.5 kHz | ff_cold, maximum gain | met |
+| Upper -3 dB corner, 0.4 pF | at least 1.0 GHz | 1.060 GHz | ss_cold, maximum gain | met |
+| Peaking over the whole response, 0.4 pF and 1 pF | at most 1 dB | 0.58 dB | ss_hot, maximum gain, 0.4 pF | met |
+| HD3, 200 MHz, 500 mVpp | at most -30 dBc | -32.2 dBc | ff_cold, minimum gain | met |
+| Input-referred noise to 1 GHz | at most 0.45 uA | 0.419 uA | ss_hot (tt 0.383) | met |
+| Output offset, 20 samples per corner and gain | at most 15 mV | 5.66 mV | ss_hot, maximum gain, sample 13 | met |
+| Power | at most 45 mW | 35.2 mW | tt | met |
+| Output swing, 80 uApp at 200 MHz, maximum gain | at least 400 mV | 830 mV at tt, 792 mV worst | ss_hot | met |
+| TIA loop phase margin, 0.4 pF and 1 pF | at least 45 deg | 76.0 deg | ss_cold, 0.4 pF | met |
+| Offset loop phase margin | at least 45 deg | 88.8 deg | ss_cold, minimum gain | met |
+| Common-mode servo phase margin | at least 45 deg | 83.9 deg | ff_cold, minimum gain | met |
 | Model against transistors | at most 0.5 dB | not measured | | model not built, listed |
 | SNDR from the model (stretch) | at least 21.6 dB | not measured | | model not built |
-| Drawn TIA pair alone, upper corner, 0.4 pF, followers as loads | at least 2.3 GHz | @TIA_ROW@ | ss_hot | met; DRC clean, LVS match (`signoff/tia_pair.toml`) |
-| Crossings: transimpedance, minimum / maximum gain | at most 58 / at least 76 dBOhm | @XZMIN@ / @XZMAX@ | ss_hot_typ_res / ff_hot | met |
-| Crossings: upper -3 dB corner, 0.4 pF | at least 1.0 GHz | @XFHIGH@ | ss, 85 C, 1.08 V, low resistors, maximum gain | unmet, listed |
-| Crossings: peaking, 0.4 pF and 1 pF | at most 1 dB | @XPEAK@ | ff, -20 C, 1.32 V, high resistors, minimum gain | unmet, listed |
-| Crossings: HD3 at ff, -20 C, 1.32 V, high resistors | at most -30 dBc | @XHD3@ | minimum gain | met |
-| Crossings: offset at ff, 85 C, 1.08 V, dark and lit | at most 15 mV | @XVOS@ | minimum gain | met |
+| Drawn TIA pair alone, upper corner, 0.4 pF, followers as loads | at least 2.3 GHz | 2.40 GHz | ss_hot | met; DRC clean, LVS match (`signoff/tia_pair.toml`) |
+| Crossings: transimpedance, minimum / maximum gain | at most 58 / at least 76 dBOhm | 55.68 / 77.43 | ss_hot_typ_res / ff_hot | met |
+| Crossings: upper -3 dB corner, 0.4 pF | at least 1.0 GHz | 0.934 GHz | ss, 85 C, 1.08 V, low resistors, maximum gain | unmet, listed |
+| Crossings: peaking, 0.4 pF and 1 pF | at most 1 dB | 1.42 dB | ff, -20 C, 1.32 V, high resistors, minimum gain | unmet, listed |
+| Crossings: HD3 at ff, -20 C, 1.32 V, high resistors | at most -30 dBc | -31.2 dBc | minimum gain | met |
+| Crossings: offset at ff, 85 C, 1.08 V, dark and lit | at most 15 mV | 3.5 mV | minimum gain | met |
 
 The verdict of the chain's and the crossings' runs is SIGNOFF OPEN: everything that fails is on the pending list, which `make test` prints; the drawn TIA pair's own run ends SIGNOFF PASS, with its two planted faults caught (a replica feedback resistor wired to the signal side, caught by LVS, and a peaking path with one inversion, caught by its row). Each open item and its reason is in `signoff/pending`. The design review table and the design notes, both in doc/, hold the runs behind each figure and the attempts on the unmet rows.
 

@@ -60,6 +60,7 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **Starved slow OTA.** At 25 nA a side its NMOS diodes sat at 70 mV at ff, 85 C, and 0.3 nA of steering-gate leakage over 0.07 uS gave 7.3 mV of offset. It runs 0.1 uA a side with 1:20 mirrors, which gives 3.8 to 4.5 mV of nominal offset there. A 38 um2 PMOS output mirror at 5 nA lifted the minimum-gain response to 0.34 dB at ff, 85 C, so that mirror stays at 9.6 um2.
 - **Narrow devices do not ratio.** A 0.15 um fast tail spread 3.4:1 over corners, a 0.15 um copy of the servo driver ran 4 to 8 times its share, and one 0.3 um finger against 0.15 um diode fingers ran 1:27 instead of 1:20. Long wide tails and equal finger widths fixed all three.
 - **Output isolation.** rhigh of 100 kOhm into the fast pair and 400 kOhm into the slow pair took the amplifier's gates off the outputs, which moved the upper corner at tt and maximum gain from 1.0045 to 1.012 GHz. The amplifier adds 0.05% of the output noise power.
+- **Loop order at minimum gain.** The plan kept the servo's crossover below the offset loop's. With the fast path the offset loop crosses at 0.1 to 1.4 kHz at minimum gain and the servo at 4 to 27 kHz, so the order holds at maximum gain only. The rise left at minimum gain (0.27 dB at ff_hot and ss_hot_low_res, against under 0.1 dB from the offset loop's gain alone) comes from the servo acting on the signal through sref near its own crossover. Both stay within the peaking row.
 
 ## Drawn TIA pair
 
