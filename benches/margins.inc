@@ -1,5 +1,5 @@
 * HEADROOM OVER THE TONE
-* least Vds (Vsd) of each amplifier device and current source from 20 ns on, in mV
+* least Vds (Vsd) of each amplifier device and current source from 10 ns on, in mV
 * signal TIA amplifier
 let headroom = 1e3*(v(xdut.xcore.tia_sig))
 meas tran vds_min_tia_sig_mv min headroom from=10n
