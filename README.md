@@ -34,7 +34,7 @@ An error amplifier integrates the output offset on 20 pF and steers the tail of 
 
 ## Results
 
-Figures from the closing sign-off runs of 2026-12-21 (@RUNNOTE@), worst over the corners tt, ss_hot, ss_cold and ff_cold, with the drawn and extracted TIA pair in the chain and every other cell as a schematic; the corner and condition of each worst figure are given. The last rows come from `signoff run signoff/crossings.toml`, which holds the crossings of the specification's ranges that no locked corner covers, also with the drawn TIA.
+Figures from the closing sign-off runs of 2026-12-21 (`make test` inside `bash .ci/run` on a clean clone, with two cores), worst over the corners tt, ss_hot, ss_cold and ff_cold, with the drawn and extracted TIA pair in the chain and every other cell as a schematic; the corner and condition of each worst figure are given. The last rows come from `signoff run signoff/crossings.toml`, which holds the crossings of the specification's ranges that no locked corner covers, also with the drawn TIA.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ Figures from the closing sign-off runs of 2026-12-21 (@RUNNOTE@), worst over the
 | Crossings: HD3 at ff, -20 C, 1.32 V, high resistors | at most -30 dBc | -31.2 dBc | minimum gain | met |
 | Crossings: offset at ff, 85 C, 1.08 V, dark and lit | at most 15 mV | 3.5 mV | minimum gain | met |
 
-The verdict of the chain's and the crossings' runs is SIGNOFF OPEN: everything that fails is on the pending list, which `make test` prints; the drawn TIA pair's own run ends SIGNOFF PASS, with its two planted faults caught (a replica feedback resistor wired to the signal side, caught by LVS, and a peaking path with one inversion, caught by its row). Each open item and its reason is in `signoff/pending`. The design review table and the design notes, both in doc/, hold the runs behind each figure and the attempts on the unmet rows.
+signoff's own table calls these figures "on the schematic", because every cell but tia_pair is a schematic; the TIA in them is the extracted layout. The verdict of the chain's and the crossings' runs is SIGNOFF OPEN: everything that fails is on the pending list, which `make test` prints; the drawn TIA pair's own run ends SIGNOFF PASS, with its two planted faults caught (a replica feedback resistor wired to the signal side, caught by LVS, and a peaking path with one inversion, caught by its row). Each open item and its reason is in `signoff/pending`. The design review table and the design notes, both in doc/, hold the runs behind each figure and the attempts on the unmet rows.
 
 ![Drawn TIA pair](doc/tia_pair_layout.png)
 
