@@ -97,8 +97,8 @@ C {sg13g2_pr/cap_cmim.sym} 500 -40 0 0 {name=CC1 model=cap_cmim w=8e-6 l=8e-6 m=
 C {lab_pin.sym} 500 -70 0 1 {name=l29 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 500 -10 0 1 {name=l30 sig_type=std_logic lab=gx1}
 T {CC1 cap_cmim 8e-6x8e-6
-96 fF: brings the chain to 1 GHz at maximum gain
-with 0.9 dB of peaking at ss_cold; 10 um peaks past 1 dB} 540 -60 0 0 0.2 0.2 {}
+96 fF couples each gate to the opposite output.
+10 um plates peaked past 1 dB at ss_cold} 540 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -40 0 0 {name=CC2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -70 0 1 {name=l31 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 800 -10 0 1 {name=l32 sig_type=std_logic lab=gx2}

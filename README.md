@@ -64,7 +64,7 @@ signoff's own table calls these figures "on the schematic", because every cell b
 
 ![Drawn TIA pair](doc/tia_pair_layout.png)
 
-The drawn TIA pair (about 180 by 121 um): the signal TIA on the left and the replica as its mirror image, the amplifier halves interleaved in units with dummies at the row ends, the resistors above them and the capacitors on top. `make picture` redraws the picture from the built GDS.
+The drawn TIA pair (about 180 by 121 um): the signal TIA on the left and the replica as its mirror image. The direct and driven halves of each amplifier are interleaved in units, and the two amplifiers share one row across the axis with a dummy at each end of it. The resistors sit above the rows and the capacitors on top. `make picture` redraws the picture from the built GDS.
 
 ## Build and test
 

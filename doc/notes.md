@@ -72,6 +72,7 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **Row current in a thin source band.** A 0.9 um Metal3 source band cannot carry the 4.9 mA of M4 and M5. Metal5 plates over the rows, fed by Metal4 pieces, carry it.
 - **Via3 wider than its wire.** A Via3 wider than the 2 um out wire on a resistor head gave M4.b spacing errors, so Via3 is limited to the wire width.
 - **Feed piece drawn backwards.** A feed piece whose computed end fell before its start was drawn as a short piece across the vdd wire and shorted invert to vdd. It was removed.
+- **Capacitors above 8 pF.** The kit's cap_cmim PCell stops at 8 pF (cmim_maxC in its technology file). The VGA's 16 pF tail-gate capacitor is two cells for that reason. C_int (20 pF), Cy (10 pF), the servo's 15 pF, the steering tail's and tail gate's 10 pF and ref_filter's 10 pF are single schematic instances above the limit, and each must be split when its cell is drawn.
 
 ## Attempts on rows still unmet
 
@@ -86,3 +87,5 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **ngspice vectors live in their plot.** A value computed after `op` is gone after the next analysis, and `meas` does not take `v(a,b)`. Values that cross analyses are kept in `set` variables, and differences are formed with `let` first.
 - **Lit operating points not checked.** The offset, hd3 and func benches moved to the light with a second operating point (or the transient's own) that no settle check looked at. Each lit point is now an explicit `op` passed through the same check before any figure.
 - **Stand-in cells in a scratch run.** One loop study ran against placeholder cells because an environment variable did not carry over between shells, which showed a railed servo that the real cells do not have. Runs now name their netlists explicitly.
+- **Indexing an operating-point value.** The offset bench now takes its lit point from the first sample of its drift transient, and a first version indexed every probe in the shared settle fragment ([0]). ngspice refuses to index the scalars of an op plot ("indexing a scalar"), so every run failed. The fragment now takes all four probes from its caller, and only the offset deck indexes them.
+- **CI time with the drawn TIA.** The extracted TIA keeps every finger as its own device, about 270 against 30 in the schematic, and each chain run became about three times slower. `.ci/run` took 35.5 min on two cores. The offset row's 160 runs were half of it. The offset bench now uses its transient's own operating point instead of a separate op, with 100 ns at a 5 ns step for the drift check, and hd3 and func run at 20 ps; the same run then took 29 min 17 s. Each shortened transient was checked against the old step on one or two runs (HD3 within 0.01 dB, swing within 0.1 mV, drift under 1e-5 mV).
