@@ -17,9 +17,9 @@ PYTHON_EXE ?= /opt/eda/bin/python
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv layout picture test pytest signoff pending clean
+.PHONY: all netlists venv layout model picture test pytest signoff pending clean
 
-all: netlists venv layout
+all: netlists venv layout model
 
 venv: $(VENV)/installed
 
@@ -41,6 +41,13 @@ build/netlist/%.spice: design/cells/%.sch design/cells/%.sym
 
 layout: build/gds/tia_pair.gds
 
+# the Verilog-A model, compiled by OpenVAF; signoff loads it through [spice] osdi
+model: build/model/malift.osdi
+
+build/model/malift.osdi: model/malift.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
 # Magic's GDS lacks the resistor marker layers, so the signed-off GDS is the fixed copy
 build/gds/tia_pair.gds: layout/tia_pair.tcl layout/fix_gds.py
 	@mkdir -p build/gds
@@ -56,10 +63,10 @@ doc/tia_pair_layout.png: build/gds/tia_pair.gds layout/picture.py
 
 test: pytest signoff pending
 
-pytest: netlists venv layout
+pytest: netlists venv layout model
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists venv layout
+signoff: netlists venv layout model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

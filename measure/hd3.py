@@ -17,12 +17,19 @@ def add_arguments(parser):
     add_node_arguments(parser, "the names read LABEL_hd3_dbc, LABEL_hd2_dbc and LABEL_vpp_mv")
 
 
-def figures(time, vout, f0, periods):
+def coherent_spectrum(time, vout, f0, periods, name=FILE):
+    """Amplitude spectrum of the last whole periods of a record, resampled on a grid of
+    POINTS_PER_PERIOD a period so that harmonic k of f0 falls in bin k * periods.
+
+    Returns the amplitudes (peak, in the unit of vout) of bins 0 to the highest and the
+    window's start and stop times."""
     if f0 <= 0.0 or periods < 1:
         raise MeasureError("--f0 must be positive and --periods at least 1")
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
     steps = np.diff(time)
     if np.any(steps < 0.0):
-        raise MeasureError(f"{FILE}: time runs backwards")
+        raise MeasureError(f"{name}: time runs backwards")
 
     # np.interp needs time to increase, so a repeated time point keeps its last value
     keep = np.append(steps > 0.0, True)
@@ -34,7 +41,7 @@ def figures(time, vout, f0, periods):
     start = stop - periods * period
     if start < time[0] - 1e-6 * period:
         raise MeasureError(
-            f"{FILE}: record of {(time[-1] - time[0]) * 1e9:.4g} ns is shorter than "
+            f"{name}: record of {(time[-1] - time[0]) * 1e9:.4g} ns is shorter than "
             f"{periods} periods of {f0:.4g} Hz"
         )
     start = max(start, time[0])
@@ -43,14 +50,19 @@ def figures(time, vout, f0, periods):
     largest_step = np.max(np.diff(time[first:]))
     if largest_step > COARSEST_STEP * period * (1.0 + 1e-9):
         raise MeasureError(
-            f"{FILE}: time step of {largest_step * 1e12:.4g} ps in the window is "
+            f"{name}: time step of {largest_step * 1e12:.4g} ps in the window is "
             f"coarser than 1/16 of a period ({COARSEST_STEP * period * 1e12:.4g} ps)"
         )
 
     # COHERENT SPECTRUM
     count = periods * POINTS_PER_PERIOD
     uniform = start + np.arange(count) * (period / POINTS_PER_PERIOD)
-    spectrum = np.abs(np.fft.rfft(np.interp(uniform, time, vout)))
+    amplitude = np.abs(np.fft.rfft(np.interp(uniform, time, vout))) * (2.0 / count)
+    return amplitude, start, stop, time, vout
+
+
+def figures(time, vout, f0, periods):
+    spectrum, start, stop, time, vout = coherent_spectrum(time, vout, f0, periods)
     fundamental = spectrum[periods]
     if fundamental <= 0.0:
         raise MeasureError(f"{FILE}: no fundamental at {f0:.4g} Hz")
