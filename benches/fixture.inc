@@ -11,8 +11,6 @@ cload outp outn 200f
 ipd 0 iin dc {idark} ac 1 sin({idark} 0 200meg)
 cpd iin 0 {cpd}
 
-* Operating point by source stepping alone (noopiter gminsteps=-1): on the chain with the
-* drawn TIA, plain Newton fails and dynamic gmin stepping then takes 2.5 s an operating
-* point on average; source stepping reaches the same point (within 1e-8 V) in 1.4 s
-* (four corners, both gains, one mismatch sample; design notes, CI time)
+* Source stepping alone for every operating point. Plain Newton fails on the chain with
+* the drawn TIA, and dynamic gmin stepping reaches the same point in about twice the time.
 .options method=gear reltol=1e-4 noopiter gminsteps=-1

@@ -332,6 +332,15 @@ def run():
     high_model = ac.figures(model[-1][0], model[-1][1], 100e6)
 
     # HD3 of the model at both gain extremes, and its curve against swing
+    # HD3 of the model at both gain extremes. The cubic fit takes both third harmonics as
+    # in phase, which they are not quite at 200 MHz, so the targets are corrected once by
+    # what the model's own transient gave, and the model is run again.
+    hd3_model = {gain: model_tone(directory, card, f"model_hd3_g{gain}", pins[-1 if gain else 0])
+                 for gain in (0, 1)}
+    corrected = [2.0 * tones[g]["hd3_dbc"] - hd3_model[g]["hd3_dbc"] for g in (0, 1)]
+    params.update(fit.fit_cubics(corrected, [tones[g]["ipp"] / 2.0 for g in (0, 1)],
+                                 [tones[g]["vout_pp"] / 2.0 for g in (0, 1)]))
+    card = model_card(params)
     hd3_model = {gain: model_tone(directory, card, f"model_hd3_g{gain}", pins[-1 if gain else 0])
                  for gain in (0, 1)}
     swing_rows = []

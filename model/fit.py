@@ -200,8 +200,8 @@ def fit_low_corner(f_low, zt):
     zt = np.asarray(zt, dtype=float)
     if f_low.size == 0 or f_low.size != zt.size:
         raise MeasureError("lower corner fit needs one corner per transimpedance")
-    if not (np.all(f_low > 0.0) and np.all(zt > 0.0)):
-        raise MeasureError("lower corner fit: a corner or transimpedance is not positive")
+    if not (np.all(np.isfinite(f_low)) and np.all(np.isfinite(zt)) and np.all(f_low > 0.0) and np.all(zt > 0.0)):
+        raise MeasureError("lower corner fit: a corner or transimpedance is not a positive finite number")
     ratio = np.log(f_low / zt)
     return {"f_low_per_ohm": float(np.exp(ratio.mean())),
             "spread_db": float(20.0 * np.ptp(ratio) / math.log(10.0))}
@@ -221,8 +221,10 @@ def fit_input_noise(frequency, power):
     power = np.asarray(power, dtype=float)
     if frequency.size < 6 or frequency.size != power.size:
         raise MeasureError("noise fit needs at least six points")
-    if not (np.all(power > 0.0) and np.all(frequency > 0.0) and np.all(np.isfinite(power))):
-        raise MeasureError("noise fit: a density or frequency is not a positive number")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(power))):
+        raise MeasureError("noise fit: a density or frequency is not finite")
+    if not (np.all(power > 0.0) and frequency[0] > 0.0 and np.all(np.diff(frequency) > 0.0)):
+        raise MeasureError("noise fit: densities must be positive and frequencies positive and rising")
     power_db = 10.0 * np.log10(power)
     lower = [math.log(float(np.min(power))) - 5.0, math.log(1e-3), math.log(frequency[0])]
     upper = [math.log(float(np.max(power))) + 1.0, math.log(1e10), math.log(1e15)]
@@ -250,13 +252,16 @@ def fit_cubics(hd3_dbc, input_amplitude, output_amplitude):
     (amplitude output_amplitude); their third harmonics are taken to add, so
         4 HD3_k = c3_in ia_k^2 + c3_out va_k^2,
     solved by least squares with both coefficients kept at or above zero."""
-    hd3 = 10.0 ** (np.asarray(hd3_dbc, dtype=float) / 20.0)
+    hd3_dbc = np.asarray(hd3_dbc, dtype=float)
     ia = np.asarray(input_amplitude, dtype=float)
     va = np.asarray(output_amplitude, dtype=float)
-    if not hd3.size == ia.size == va.size or hd3.size < 2:
+    if not hd3_dbc.size == ia.size == va.size or hd3_dbc.size < 2:
         raise MeasureError("cubic fit needs HD3 and both amplitudes at two gains at least")
-    if not (np.all(ia > 0.0) and np.all(va > 0.0) and np.all(np.isfinite(hd3))):
-        raise MeasureError("cubic fit: an amplitude is not positive or an HD3 is not finite")
+    if not all(np.all(np.isfinite(values)) for values in (hd3_dbc, ia, va)):
+        raise MeasureError("cubic fit: an HD3 or an amplitude is not finite")
+    if not (np.all(ia > 0.0) and np.all(va > 0.0)):
+        raise MeasureError("cubic fit: an amplitude is not positive")
+    hd3 = 10.0 ** (hd3_dbc / 20.0)
     design = np.vstack((ia ** 2, va ** 2)).T
     target = 4.0 * hd3
     best = None

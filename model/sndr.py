@@ -18,6 +18,8 @@ from measure.hd3 import coherent_spectrum
 
 def tone_powers(time, vout, f0, periods, band_end):
     """Signal power and the summed power of harmonics 2 ... k with k f0 <= band_end."""
+    if not (math.isfinite(band_end) and math.isfinite(f0)):
+        raise MeasureError("band end and tone must be finite")
     if band_end < 2.0 * f0:
         raise MeasureError(f"band end {band_end:.4g} Hz leaves no harmonic of {f0:.4g} Hz")
     spectrum, *_ = coherent_spectrum(time, vout, f0, periods, name="model transient")

@@ -242,9 +242,6 @@ def test_pole_laws_need_the_gain_range(d):
         fit.fit_pole_laws(d, poles)
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="fit_low_corner checks only that corners are positive, "
-                          "so an infinite corner gives f_low_per_ohm = inf")
 def test_infinite_low_corner_fails():
     zt = fit.gain_law(PINS, LAW)
     with pytest.raises(MeasureError):
@@ -259,15 +256,8 @@ def test_infinite_low_corner_fails():
     (NOISE_SWEEP, spoiled(fit.input_noise(NOISE_SWEEP, **NOISE), 7, math.inf)),
     (spoiled(NOISE_SWEEP, 0, -10e3), fit.input_noise(NOISE_SWEEP, **NOISE)),
     (spoiled(NOISE_SWEEP, 7, math.nan), fit.input_noise(NOISE_SWEEP, **NOISE)),
-    pytest.param(spoiled(NOISE_SWEEP, -1, math.inf), fit.input_noise(NOISE_SWEEP, **NOISE),
-                 marks=pytest.mark.xfail(strict=True, raises=ValueError,
-                                         reason="fit_input_noise does not check that frequencies are finite; "
-                                                "scipy's least_squares raises ValueError on the bounds")),
-    pytest.param(NOISE_SWEEP[::-1], fit.input_noise(NOISE_SWEEP[::-1], **NOISE),
-                 marks=pytest.mark.xfail(strict=True, raises=ValueError,
-                                         reason="fit_input_noise takes the first and last points as the sweep's "
-                                                "ends; a falling sweep puts the start of f_n under its lower bound "
-                                                "and scipy's least_squares raises ValueError")),
+    (spoiled(NOISE_SWEEP, -1, math.inf), fit.input_noise(NOISE_SWEEP, **NOISE)),
+    (NOISE_SWEEP[::-1], fit.input_noise(NOISE_SWEEP[::-1], **NOISE)),
 ], ids=["five points", "negative", "zero", "nan", "infinite", "negative frequency", "nan frequency",
         "infinite frequency", "falling frequency"])
 def test_bad_noise_fails(frequency, power):
@@ -286,10 +276,7 @@ HD3 = hd3_dbc(2e5, 0.1, INPUT_AMPLITUDE, OUTPUT_AMPLITUDE)
     (HD3, -INPUT_AMPLITUDE, OUTPUT_AMPLITUDE),
     (HD3, INPUT_AMPLITUDE, spoiled(OUTPUT_AMPLITUDE, 1, 0.0)),
     (HD3, spoiled(INPUT_AMPLITUDE, 1, math.nan), OUTPUT_AMPLITUDE),
-    pytest.param(HD3, INPUT_AMPLITUDE, spoiled(OUTPUT_AMPLITUDE, 1, math.inf),
-                 marks=pytest.mark.xfail(strict=True, raises=np.linalg.LinAlgError,
-                                         reason="fit_cubics checks amplitudes only for being positive, so an "
-                                                "infinite one reaches numpy's lstsq, which raises LinAlgError")),
+    (HD3, INPUT_AMPLITUDE, spoiled(OUTPUT_AMPLITUDE, 1, math.inf)),
 ], ids=["one gain", "lengths differ", "nan hd3", "infinite hd3", "negative amplitude", "zero amplitude",
         "nan amplitude", "infinite amplitude"])
 def test_bad_cubic_input_fails(hd3, input_amplitude, output_amplitude):

@@ -22,14 +22,13 @@ def run_ac(project):
 
 @pytest.fixture(scope="module")
 def project(tmp_path_factory):
-    netlists = ROOT / "build" / "netlist"
-    layouts = ROOT / "build" / "gds"
-    assert netlists.is_dir() and layouts.is_dir(), "build the netlists and the layout first (make)"
+    built = [ROOT / "build" / name for name in ("netlist", "gds", "model")]
+    assert all(path.is_dir() for path in built), "build the netlists, the layout and the model first (make)"
     copy = tmp_path_factory.mktemp("project")
     for name in COPIED:
         shutil.copytree(ROOT / name, copy / name)
-    shutil.copytree(netlists, copy / "build" / "netlist")
-    shutil.copytree(layouts, copy / "build" / "gds")
+    for path in built:
+        shutil.copytree(path, copy / "build" / path.name)
     # the posts run the project's Python from build/venv
     (copy / "build" / "venv").symlink_to(ROOT / "build" / "venv")
     return copy

@@ -120,9 +120,6 @@ def test_nan_in_window_fails():
         tone_powers(time, vout, F0, PERIODS, 1e9)
 
 
-@pytest.mark.xfail(strict=True, raises=(ValueError, OverflowError),
-                   reason="tone_powers compares the band end with 2 f0 but never checks that it is finite, "
-                          "so int(floor(...)) raises ValueError for nan and OverflowError for inf")
 @pytest.mark.parametrize("band_end", [math.nan, math.inf], ids=["nan", "infinite"])
 def test_non_finite_band_end_fails(band_end):
     time, vout = tone_record(HARMONICS)
