@@ -175,3 +175,31 @@ The crossings of the specification's ranges were run once with each block's shor
      - see the closing run of ``signoff/malift.toml``.
 
 Figures are given at minimum / maximum gain with 0.4 pF; stability at 0.4 pF and 1 pF, dark and lit for tia_stab.
+
+Model
+-----
+
+The Verilog-A model is fitted at each locked corner by the model bench, from whole-chain runs with the drawn TIA: ac at 13 pin voltages from 0 to vdd, .noise and a 200 MHz tone for 500 mVpp at both gain extremes. Its findings on the design and the run behind each are below. The run is ``signoff sim signoff/malift.toml model`` at all four corners, unless the closing run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - #
+     - Finding
+     - Run, and what it showed
+   * - M1
+     - The upper corner dips between the gain extremes, where the triode devices are part on and the source networks' peaking no longer matches the stage gain. The passband rows hold at the extremes only, as the specification states them; the dip is given in the datasheet.
+     - Upper corner at the worst pin voltage: 0.845 GHz at tt (0.70 V), 0.908 GHz at ss_hot (0.63 V), 0.911 GHz at ss_cold (0.72 V), 0.935 GHz at ff_cold (0.88 V). Peaking stays at 0.58 dB or less at every pin voltage.
+   * - M2
+     - The two VGA stages turn on at different pin voltages, stage 2 later, because its source sits about 60 mV higher. The gain law is steepest between 0.6 and 0.8 V, about 100 dB/V at tt, so the gain pin's source must be quiet there.
+     - Fitted thresholds 0.74 / 0.75 V at tt and 0.93 / 0.68 V at ff_cold; the law fits within 0.06 dB at every corner (law_max_error_db).
+   * - M3
+     - The input-referred noise has a flicker corner near 25 MHz, so flicker noise is about a sixth of the noise power integrated from 10 kHz to 1 GHz at tt. Its source among the blocks was not traced.
+     - Noise fit at tt: 9.5 pA/sqrt(Hz) white, flicker corner 24.8 MHz. The model's integrated input noise is within 5% of the transistors' at every corner (irn_model_ua against irn_chain_ua).
+   * - M4
+     - SNDR at 500 mVpp is set by noise at the least input (80 uApp, maximum gain) and by distortion at the largest (630 uApp). It is 33.9 dB at worst, 12 dB over the stretch figure.
+     - Closing run, row sndr.
+   * - M5
+     - The model's midband transimpedance at maximum gain agrees with the transistors' within 0.07 dB at every corner, and its upper corner at maximum gain within 0.6%.
+     - Closing run, row model_agreement, and f_high_model_ghz against f_high_chain_ghz.

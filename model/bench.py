@@ -1,23 +1,3 @@
-"""Model bench: transistor runs of the whole chain at one corner, the fit, the model's runs.
-
-signoff runs this once for each corner, from the project's root, with SIGNOFF_DIR,
-SIGNOFF_HEADER (models, temperature, vdd and idark of the corner), SIGNOFF_NETLIST (the
-cells, the TIA pair extracted) and SIGNOFF_VDD set. It writes its decks, raw files and
-logs into SIGNOFF_DIR, and prints on stdout only its figures, "name = number":
-
-    zt_error_db   |model - transistors|, midband transimpedance at maximum gain (row model_agreement)
-    sndr_db       the least SNDR over the input levels, from the model (stretch row sndr)
-
-and further figures of the fit that gate nothing. Any failed simulation or fit exits 1.
-
-1. Transistors: ac at PINS pin voltages from 0 to vdd, .noise at both gain extremes,
-   and a 200 MHz tone for 500 mVpp at both gain extremes (HD3).
-2. Fit (model/fit.py): the gain law, the upper poles at each pin voltage and their laws
-   over the degeneration share, the lower corner, the input noise and both cubics.
-3. Model (model/malift.va, loaded through [spice] osdi): ac at the same pin voltages,
-   HD3 at both gain extremes, and for each SNDR input level the noiseless transient
-   and .noise at the pin voltage that the model's own law gives for 500 mVpp.
-"""
 import json
 import math
 import os
@@ -131,14 +111,15 @@ def chain_noise(directory, gain):
     run_deck(directory, name,
              f"MALIFT model bench: whole chain, noise at gain {gain}\n" + chain_header(directory, gain)
              + "\n.control\nset num_threads=1\n" + settled_op()
-             + f"if settled = 1\n  ac dec 40 1k 10g\n  write {name}_ac.raw v(outp) v(outn)\n"
+             + f"if settled = 1\n  let vcm_out = (v(outp) + v(outn))/2\n  echo \"$&vcm_out\" > {name}.vcm\n"
+             f"  let vin_dc = v(iin)\n  echo \"$&vin_dc\" > {name}.vin\n  ac dec 40 1k 10g\n  write {name}_ac.raw v(outp) v(outn)\n"
              f"  noise v(outp,outn) ipd dec 40 10k 1g 1\n  setplot noise1\n"
              f"  write {name}.raw onoise_spectrum inoise_spectrum\nend\n.endc\n.end\n")
     vectors = read_vectors(directory, f"{name}.raw", ("frequency", "onoise_spectrum", "inoise_spectrum"))
     frequency = real_vector(vectors, "frequency", name)
     zt_frequency, zt = read_ac(directory, f"{name}_ac.raw")
     return (frequency, real_vector(vectors, "onoise_spectrum", name),
-            real_vector(vectors, "inoise_spectrum", name), zt_frequency, zt)
+            real_vector(vectors, "inoise_spectrum", name), zt_frequency, zt, directory)
 
 
 TONE_CONTROL = """  ac lin 1 {tone} {tone}
@@ -217,9 +198,9 @@ def fit_all(vdd, chain, noise_runs, tones):
     params = {k: law[k] for k in fit.GAIN_LAW}
     params.update(pole_laws)
     params["sv_out"] = 0.0
-    frequency, onoise, _, _, _ = noise_runs[1]
+    frequency, onoise, _, _, _, _ = noise_runs[1]
     gain_max = chain_gain(frequency, pins[-1], params)
-    frequency_min, onoise_min, _, _, _ = noise_runs[0]
+    frequency_min, onoise_min, _, _, _, _ = noise_runs[0]
     transistor_rms = noise.integrated_rms(frequency_min, onoise_min, *NOISE_BAND)
     for _ in range(NOISE_ITERATIONS):
         residue = (onoise ** 2 - params["sv_out"]) / gain_max ** 2
@@ -238,7 +219,9 @@ def fit_all(vdd, chain, noise_runs, tones):
                            [tones[g]["vout_pp"] / 2.0 for g in (0, 1)])
     params.update(cubic)
 
-    # polarity and output level from the run at maximum gain
+    # levels and polarity from the runs at maximum gain
+    params["vcm"] = read_number(noise_runs[1][5] / "chain_noise_g1.vcm")
+    params["vin"] = read_number(noise_runs[1][5] / "chain_noise_g1.vin")
     frequency, zt = chain[-1][1], chain[-1][2]
     at_midband = zt[np.argmin(np.abs(frequency - 100e6))]
     params["polarity"] = -1.0 if at_midband.real < 0.0 else 1.0
@@ -265,7 +248,7 @@ def input_noise_at_output(frequency, vg, params):
 
 def model_card(params):
     names = list(fit.GAIN_LAW) + [f"{n}_{e}" for n in fit.POLES for e in ("hi", "lo", "bow")] + [
-        "f_low_per_ohm", "sn", "f_c", "f_n", "sv_out", "c3_in", "c3_out", "polarity"]
+        "f_low_per_ohm", "sn", "f_c", "f_n", "sv_out", "c3_in", "c3_out", "polarity", "vcm", "vin"]
     return ".model malift_fit malift " + " ".join(f"{n}={params[n]:.9g}" for n in names)
 
 
@@ -363,7 +346,7 @@ def run():
     worst, worst_level = sndr.worst_sndr(levels)
 
     # integrated input noise at maximum gain, both
-    frequency, onoise, _, zf, zt = noise_runs[1]
+    frequency, onoise, _, zf, zt, _ = noise_runs[1]
     irn_chain = noise.figures(frequency, onoise, zf, zt, *NOISE_BAND, 100e6)["irn_ua"]
     model_noise = model_tone(directory, card, "model_noise_g1", pins[-1], ipp=80e-6, with_noise=True)
     irn_model = model_noise["noise_rms"] / zt_model[-1] * 1e6

@@ -1,17 +1,3 @@
-"""Fit of the MALIFT model's parameters to transistor runs of the whole chain.
-
-Every function here evaluates or fits one equation of model/malift.va, with the same
-names, so that the Python side and the Verilog-A side read alike:
-
-    vov_i   = v_s ln(1 + exp((vg - v_th_i) / v_s))     triode device overdrive, stage i = 1, 2
-    d_i     = 1 / (1 + b_deg vov_i)                    share of stage i's degeneration left
-    zt(vg)  = zt_max / ((1 + k1 d1)(1 + k2 d2))         two degenerated VGA stages
-    d(vg)   = (d1 + d2) / 2                             the chain's share, which moves the poles
-    H(s)    = 1 / ((1 + s/(q1 w1) + s^2/w1^2)(1 + s/(q2 w2) + s^2/w2^2))
-    x(vg)   = x_hi + (x_lo - x_hi) d(vg)                for x in f1, q1, f2, q2
-    f_low   = f_low_per_ohm zt(vg)                      offset loop corner
-    S_in(f) = sn (1 + f_c/f + (f/f_n)^2)                input noise current, A^2/Hz
-"""
 import math
 
 import numpy as np

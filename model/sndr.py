@@ -1,13 +1,3 @@
-"""SNDR of the model: the noiseless distortion transient with the integrated noise added.
-
-    SNDR = 10 log10(P_signal / (P_distortion + P_noise))
-    P_signal     = a1^2 / 2                  the fundamental's amplitude a1
-    P_distortion = sum of a_k^2 / 2          harmonics k = 2, 3, ... up to the noise band's end
-    P_noise      = v_n^2                     output noise, rms over the band, from .noise
-
-ngspice's devices and Verilog-A noise sources are silent in a transient, so the noise
-term is an estimate from .noise, not a noisy transient.
-"""
 import math
 
 import numpy as np
@@ -16,6 +6,8 @@ from measure.common import MeasureError, worst
 from measure.hd3 import coherent_spectrum
 
 
+# ngspice's devices and Verilog-A noise sources are silent in a transient, so the noise
+# term of SNDR is the output noise integrated from .noise, not a noisy transient.
 def tone_powers(time, vout, f0, periods, band_end):
     """Signal power and the summed power of harmonics 2 ... k with k f0 <= band_end."""
     if not (math.isfinite(band_end) and math.isfinite(f0)):
@@ -36,7 +28,7 @@ def tone_powers(time, vout, f0, periods, band_end):
 
 
 def sndr_db(signal, distortion, noise_rms):
-    """SNDR in dB from the signal and distortion powers (V^2) and the noise rms (V)."""
+    """10 log10(signal / (distortion + noise_rms^2)), powers in V^2 and the noise rms in V."""
     for name, value in (("signal", signal), ("distortion", distortion), ("noise", noise_rms)):
         if not math.isfinite(value) or value < 0.0:
             raise MeasureError(f"SNDR: {name} power {value!r} is not a finite number at or above zero")

@@ -68,7 +68,7 @@ The drawn TIA pair (about 180 by 121 um): the signal TIA on the left and the rep
 
 ## Build and test
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Magic, KLayout's Python module (in `/opt/eda/bin/python`), GNU make, Python 3 with venv, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every figure against the specification; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list, `signoff/pending`.
+The project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Magic, OpenVAF, KLayout's Python module (in `/opt/eda/bin/python`), GNU make, Python 3 with venv, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every figure against the specification; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list, `signoff/pending`.
 
 Set up and run everything, as CI does:
 
@@ -78,7 +78,7 @@ Run the tests (pytest on the measurement code, then `signoff run` on every confi
 
     make test
 
-`make` alone netlists the xschem cells into `build/netlist/`, draws the TIA pair with Magic into `build/gds/tia_pair.gds`, and builds the project's Python environment in `build/venv` (numpy, spicelib and pytest from `requirements.txt`). The measurement posts of every signoff configuration call `build/venv/bin/python` directly, so nothing has to be activated or put on PATH, in a new shell either. One bench at one corner, while designing:
+`make` alone netlists the xschem cells into `build/netlist/`, draws the TIA pair with Magic into `build/gds/tia_pair.gds`, compiles the Verilog-A model with OpenVAF into `build/model/malift.osdi`, and builds the project's Python environment in `build/venv` (numpy, scipy, spicelib, matplotlib and pytest from `requirements.txt`). The measurement posts of every signoff configuration call `build/venv/bin/python` directly, so nothing has to be activated or put on PATH, in a new shell either. One bench at one corner, while designing:
 
     signoff sim signoff/malift.toml ac --corner tt
 
@@ -91,6 +91,7 @@ Run the tests (pytest on the measurement code, then `signoff run` on every confi
 | layout/ | Magic Tcl script that draws the TIA pair, the GDS fix-up for the kit's resistor markers, and the layout picture's script |
 | benches/ | ngspice testbenches, one per analysis, and their shared fixture |
 | measure/ | Band edges, HD3, noise integration, offset and loop gain from the raw files |
+| model/ | Verilog-A model, its fit to the transistor runs, the SNDR arithmetic and the model bench |
 | tests/ | pytest tests of the measurement code and of the settle check, and the planted faults |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
-| doc/ | Design review table and design notes |
+| doc/ | Datasheet and its generator, design review table and design notes |

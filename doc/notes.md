@@ -74,6 +74,15 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **Feed piece drawn backwards.** A feed piece whose computed end fell before its start was drawn as a short piece across the vdd wire and shorted invert to vdd. It was removed.
 - **Capacitors above 8 pF.** The kit's cap_cmim PCell stops at 8 pF (cmim_maxC in its technology file). The VGA's 16 pF tail-gate capacitor is two cells for that reason. C_int (20 pF), Cy (10 pF), the servo's 15 pF, the steering tail's and tail gate's 10 pF and ref_filter's 10 pF are single schematic instances above the limit, and each must be split when its cell is drawn.
 
+## Verilog-A model
+
+- **One threshold for both VGA stages.** The first gain law had one triode threshold for both stages. It fitted tt within 0.03 dB but stuck at its bounds at ff_cold, with 1.35 dB of error. Stage 2's source sits about 60 mV above stage 1's (sref2 against sref), so its device turns on later, and at ff_cold the two steps spread apart. Each stage now has its own threshold, and the law fits every corner within 0.06 dB over 13 pin voltages.
+- **Poles linear in the degeneration.** A straight line between the pole figures at full gain and at no gain missed the dip of the upper corner between the extremes (0.85 GHz at tt, 0.7 V) and put the model's upper corner at maximum gain 4% low. The law now has a bow term, and the gain extremes weigh ten times more in its fit. The model's upper corner at maximum gain is within 0.6% of the transistors' at every corner.
+- **Noise without a flicker term.** A white input noise with a rise at high frequency missed the chain's density by up to 11.6 dB, because flicker noise dominates below about 10 MHz (0.48 nA/sqrt(Hz) at 10 kHz, 11 pA/sqrt(Hz) in the passband at tt). The input noise now has a flicker corner.
+- **Output noise counted twice.** The input noise was first fitted to the input-referred density at maximum gain, which already holds the output stages' noise, and the output noise from minimum gain was then added on top. The model's input noise came out at 0.488 uA against 0.383 uA at tt. Both are now fitted to output densities over |zt H| and each is taken off before the other's fit, in six rounds. The model gives 0.378 uA at tt.
+- **Cubics taken in phase.** The two cubic terms are solved from HD3 at both gain extremes with both third harmonics taken in phase, which left the model 0.5 to 1.2 dB worse than the transistors. The targets are now corrected once by the model's own HD3 transient.
+- **Transient record one step short.** The model bench's transistor tone saved from 10 ns and analysed two periods to the end, and the first saved point fell 6 ps after 10 ns, so the record was 9.994 ns long and the analysis stopped. It now saves from 9 ns.
+
 ## Attempts on rows still unmet
 
 - **Input-referred noise (0.45 uA), now met.** Three attempts of the first round brought it from 0.90 to 0.495 uA at ss_hot (filters on the steering pair's gates, ctrl and the follower mirror, quieter peaking-path resistors, more current in the peaking path's second stage and the follower). At ss_hot the TIA's Rf, the steering pair and VGA stage 1 shared the rest. The fourth, Rf 1.4 times longer, put more of the transimpedance in the TIA and less DC current through Rf, and gives 0.419 uA at ss_hot in the closing run.
@@ -89,3 +98,5 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **Stand-in cells in a scratch run.** One loop study ran against placeholder cells because an environment variable did not carry over between shells, which showed a railed servo that the real cells do not have. Runs now name their netlists explicitly.
 - **Indexing an operating-point value.** The offset bench now takes its lit point from the first sample of its drift transient, and a first version indexed every probe in the shared settle fragment ([0]). ngspice refuses to index the scalars of an op plot ("indexing a scalar"), so every run failed. The fragment now takes all four probes from its caller, and only the offset deck indexes them.
 - **CI time with the drawn TIA.** The extracted TIA keeps every finger as its own device, about 270 against 30 in the schematic, and each chain run became about three times slower. `.ci/run` took 35.5 min on two cores. The offset row's 160 runs were half of it. The offset bench now uses its transient's own operating point instead of a separate op, with 100 ns at a 5 ns step for the drift check, and hd3 and func run at 20 ps; the same run then took 29 min 17 s. Each shortened transient was checked against the old step on one or two runs (HD3 within 0.01 dB, swing within 0.1 mV, drift under 1e-5 mV).
+- **CI time with the model bench.** The model bench adds 13 ac sweeps, two noise runs and two tone transients of the whole chain at each corner. Every operating point of the chain benches took about 2.5 s, mostly in dynamic gmin stepping after plain Newton failed. Source stepping alone (`noopiter gminsteps=-1` in the fixture) reaches the same point, within 1e-8 V, in about 1.4 s on average over the four corners at both gains. The locked rows give the same figures as before to the printed digit.
+
