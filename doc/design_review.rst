@@ -193,13 +193,16 @@ The Verilog-A model is fitted at each locked corner by the model bench, from who
      - Upper corner at the worst pin voltage: 0.845 GHz at tt (0.70 V), 0.908 GHz at ss_hot (0.63 V), 0.911 GHz at ss_cold (0.72 V), 0.935 GHz at ff_cold (0.88 V). Peaking stays at 0.58 dB or less at every pin voltage.
    * - M2
      - The two VGA stages turn on at different pin voltages, stage 2 later, because its source sits about 60 mV higher. The gain law is steepest between 0.6 and 0.8 V, about 100 dB/V at tt, so the gain pin's source must be quiet there.
-     - Fitted thresholds 0.74 / 0.75 V at tt and 0.93 / 0.68 V at ff_cold; the law fits within 0.06 dB at every corner (law_max_error_db).
+     - Closing run: fitted thresholds of stage 1 and stage 2 0.75 / 0.96 V at tt, 0.61 / 0.73 V at ss_hot, 0.66 / 0.78 V at ss_cold and 0.66 / 0.89 V at ff_cold; the law fits within 0.06 dB at every corner (law_max_error_db).
    * - M3
-     - The input-referred noise has a flicker corner near 25 MHz, so flicker noise is about a sixth of the noise power integrated from 10 kHz to 1 GHz at tt. Its source among the blocks was not traced.
-     - Noise fit at tt: 9.5 pA/sqrt(Hz) white, flicker corner 24.8 MHz. The model's integrated input noise is within 5% of the transistors' at every corner (irn_model_ua against irn_chain_ua).
+     - The input-referred noise has a flicker corner of 17 to 25 MHz, so flicker noise is 12 to 20% of the noise power integrated from 10 kHz to 1 GHz. Its source among the blocks was not traced.
+     - Closing run, noise fit: 9.5 pA/sqrt(Hz) white with a 24.8 MHz flicker corner at tt, 8.4 to 10.1 pA/sqrt(Hz) and 17 to 25 MHz over the corners. The model's integrated input noise is within 6% of the transistors' at every corner (irn_model_ua against irn_chain_ua, 0.339 against 0.358 uA at ff_cold).
    * - M4
-     - SNDR at 500 mVpp is set by noise at the least input (80 uApp, maximum gain) and by distortion at the largest (630 uApp). It is 33.9 dB at worst, 12 dB over the stretch figure.
-     - Closing run, row sndr.
+     - SNDR at 500 mVpp is set by noise at the least input (80 uApp, maximum gain) and by distortion at the largest (630 uApp). It is 34.3 dB at worst, 12.7 dB over the stretch figure.
+     - Closing run, row sndr: 34.26 dB at ss_cold, 630 uApp; 35.58 dB at tt, 80 uApp.
    * - M5
      - The model's midband transimpedance at maximum gain agrees with the transistors' within 0.07 dB at every corner, and its upper corner at maximum gain within 0.6%.
      - Closing run, row model_agreement, and f_high_model_ghz against f_high_chain_ghz.
+   * - M6
+     - The output common mode moves with the corner, from 0.23 V at ss_cold to 0.51 V at ff_cold, since the output buffer follows the VGA outputs, which sit a fixed drop below vdd, through an NMOS gate-source voltage, so the level follows both vdd and the NMOS threshold. The ADC's input must accept that range; the datasheet gives it.
+     - Closing run, the model bench's operating point at maximum gain (vcm of fit.json): 0.371 V at tt, 0.240 V at ss_hot, 0.231 V at ss_cold, 0.510 V at ff_cold.

@@ -34,7 +34,7 @@ An error amplifier integrates the output offset on 20 pF and steers the tail of 
 
 ## Results
 
-Figures from the closing sign-off runs of 2026-12-21 (`make test` inside `bash .ci/run` on a clean clone, with two cores), worst over the corners tt, ss_hot, ss_cold and ff_cold, with the drawn and extracted TIA pair in the chain and every other cell as a schematic; the corner and condition of each worst figure are given. The last rows come from `signoff run signoff/crossings.toml`, which holds the crossings of the specification's ranges that no locked corner covers, also with the drawn TIA.
+The [datasheet](doc/datasheet.md) holds the full results by corner, the pins and operating conditions, the curves and the model's parameters at each corner. The short table below gives figures from the closing sign-off runs of 2026-12-21 (`make test` inside `bash .ci/run` on a clean clone, with two cores), worst over the corners tt, ss_hot, ss_cold and ff_cold, with the drawn and extracted TIA pair in the chain and every other cell as a schematic; the corner and condition of each worst figure are given. The model's rows compare the Verilog-A model, fitted at each corner, with those transistor runs. The last rows come from `signoff run signoff/crossings.toml`, which holds the crossings of the specification's ranges that no locked corner covers, also with the drawn TIA.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -51,8 +51,8 @@ Figures from the closing sign-off runs of 2026-12-21 (`make test` inside `bash .
 | TIA loop phase margin, 0.4 pF and 1 pF | at least 45 deg | 76.0 deg | ss_cold, 0.4 pF | met |
 | Offset loop phase margin | at least 45 deg | 88.8 deg | ss_cold, minimum gain | met |
 | Common-mode servo phase margin | at least 45 deg | 83.9 deg | ff_cold, minimum gain | met |
-| Model against transistors | at most 0.5 dB | not measured | | model not built, listed |
-| SNDR from the model (stretch) | at least 21.6 dB | not measured | | model not built |
+| Model against transistors, maximum gain | at most 0.5 dB | 0.067 dB | ss_hot (tt 0.012) | met |
+| SNDR at 500 mVpp, 80 to 630 uApp, from the model (stretch) | at least 21.6 dB | 34.3 dB | ss_cold, 630 uApp (tt 35.6) | met |
 | Drawn TIA pair alone, upper corner, 0.4 pF, followers as loads | at least 2.3 GHz | 2.40 GHz | ss_hot | met; DRC clean, LVS match (`signoff/tia_pair.toml`) |
 | Crossings: transimpedance, minimum / maximum gain | at most 58 / at least 76 dBOhm | 55.68 / 77.43 | ss_hot_typ_res / ff_hot | met |
 | Crossings: upper -3 dB corner, 0.4 pF | at least 1.0 GHz | 0.934 GHz | ss, 85 C, 1.08 V, low resistors, maximum gain | unmet, listed |
@@ -60,7 +60,7 @@ Figures from the closing sign-off runs of 2026-12-21 (`make test` inside `bash .
 | Crossings: HD3 at ff, -20 C, 1.32 V, high resistors | at most -30 dBc | -31.2 dBc | minimum gain | met |
 | Crossings: offset at ff, 85 C, 1.08 V, dark and lit | at most 15 mV | 3.5 mV | minimum gain | met |
 
-signoff's own table calls these figures "on the schematic", because every cell but tia_pair is a schematic; the TIA in them is the extracted layout. The verdict of the chain's and the crossings' runs is SIGNOFF OPEN: everything that fails is on the pending list, which `make test` prints; the drawn TIA pair's own run ends SIGNOFF PASS, with its two planted faults caught (a replica feedback resistor wired to the signal side, caught by LVS, and a peaking path with one inversion, caught by its row). Each open item and its reason is in `signoff/pending`. The design review table and the design notes, both in doc/, hold the runs behind each figure and the attempts on the unmet rows.
+signoff's own table calls these figures "on the schematic", because every cell but tia_pair is a schematic; the TIA in them is the extracted layout. The chain's run ends SIGNOFF PASS, with its planted fault caught (VGA stage 1's triode gain device with its gate on its own source, which the maximum-gain transimpedance row catches). The crossings' run ends SIGNOFF OPEN: everything that fails there is on the pending list, which `make test` prints. The drawn TIA pair's own run ends SIGNOFF PASS, with its two planted faults caught (a replica feedback resistor wired to the signal side, caught by LVS, and a peaking path with one inversion, caught by its row). Each open item and its reason is in `signoff/pending`. The design review table and the design notes, both in doc/, hold the runs behind each figure and the attempts on the unmet rows.
 
 ![Drawn TIA pair](doc/tia_pair_layout.png)
 
