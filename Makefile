@@ -17,7 +17,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv layout model picture test pytest signoff pending clean
+.PHONY: all netlists venv layout model picture datasheet test pytest signoff pending clean
 
 all: netlists venv layout model
 
@@ -60,6 +60,10 @@ picture: doc/tia_pair_layout.png
 
 doc/tia_pair_layout.png: build/gds/tia_pair.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+# from the sign-off runs in build/signoff; writes doc/datasheet.md and doc/datasheet/*.png
+datasheet:
+	$(PYTHON) doc/datasheet.py
 
 test: pytest signoff pending
 
