@@ -22,6 +22,7 @@ from PIL import Image  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure import ac  # noqa: E402
 from measure.common import MeasureError  # noqa: E402
 from measure.rawfile import read_vectors, real_vector  # noqa: E402
 from model.fit import GAIN_LAW, gain_law  # noqa: E402
@@ -43,7 +44,6 @@ SOURCES = {"malift": CHAIN, "crossings": CHAIN, "tia_pair": "extracted TIA alone
 ROW_SOURCES = {("malift", "model_agreement"): "model against transistors", ("malift", "sndr"): "model"}
 
 CPD = 0.4e-12
-HD3_SWING_MVPP = 500.0        # output swing of the hd3 row's transistor runs
 SIZE = (6.0, 4.0)             # inches, at DPI
 DPI = 100
 COLORS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
@@ -400,6 +400,43 @@ def gain_law_figure(run):
     return figure, "Midband transimpedance against vgain", caption
 
 
+def bandwidth_figure(run):
+    corners, folders = model_folders(run)
+    figure, axes = new_figure()
+    for corner in corners:
+        pins = read_csv(folders[corner] / "gain_law.csv", ("pin_v",))["pin_v"]
+        upper = []
+        for index in range(pins.size):
+            frequency, zt = read_zt(folders[corner], f"chain_ac_{index}.raw")
+            upper.append(ac.figures(frequency, zt, 100e6)["f_high_ghz"])
+        axes.plot(pins, upper, color=color(corner), marker="o", markersize=4, label=corner)
+    axes.axhline(1.0, color="gray", linestyle=":", label="1 GHz, at the gain extremes")
+    axes.legend(loc="lower left")
+    axes.set_xlabel("vgain (V)")
+    axes.set_ylabel("Upper -3 dB corner (GHz)")
+    axes.set_title("Upper corner against vgain, 0.4 pF")
+    caption = (f"From the model bench of sign-off run {run.name} at {words(corners)}, on the transistors with the "
+               "extracted TIA in the chain, 0.4 pF. The specification holds the upper corner at the gain extremes "
+               "only; between them it dips where the triode devices are part on.")
+    return figure, "Upper corner against vgain", caption
+
+
+def model_cards(run):
+    corners, folders = model_folders(run)
+    lines = []
+    for corner in corners:
+        path = need_file(folders[corner] / "fit.json")
+        try:
+            card = json.loads(path.read_text())["card"]
+        except (json.JSONDecodeError, KeyError, TypeError):
+            raise DatasheetError(f"{shown(path)}: no model card") from None
+        if not isinstance(card, str) or not card.startswith(".model "):
+            raise DatasheetError(f"{shown(path)}: the model card is not a .model line")
+        lines += [f"Corner {corner}, fitted by the model bench of sign-off run {run.name}:", "", "```spice",
+                  card, "```", ""]
+    return "\n".join(lines).rstrip("\n")
+
+
 def noise_figure(run):
     values = [value for value in at_cpd(run.values["input_noise"]) if gain_of(value, "input_noise") == 1]
     order = {corner: index for index, corner in enumerate(run.corners)}
@@ -432,11 +469,22 @@ def noise_figure(run):
     return figure, "Input-referred noise density", caption
 
 
+def chain_tones(folder):
+    """The model bench's own transistor tones: {gain: (swing in mVpp, HD3 in dBc)}."""
+    path = need_file(folder / "fit.json")
+    try:
+        fitted = json.loads(path.read_text())
+        tones = {gain: (1e3 * float(fitted["chain_vout_pp_v"][str(gain)]), float(fitted["chain_hd3_dbc"][str(gain)]))
+                 for gain in (0, 1)}
+    except (ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{shown(path)}: no transistor tone at both gains ({error})") from None
+    if not all(math.isfinite(number) for tone in tones.values() for number in tone):
+        raise DatasheetError(f"{shown(path)}: a transistor tone is not finite")
+    return tones
+
+
 def hd3_figure(run):
     corners, folders = model_folders(run)
-    transistors = at_cpd(run.values["hd3"])
-    if not transistors:
-        raise DatasheetError(f"row hd3 of {run.name} has no value at 0.4 pF")
 
     figure, axes = new_figure()
     for corner in corners:
@@ -448,10 +496,10 @@ def hd3_figure(run):
             order = np.argsort(curve["vout_pp_v"][picked])
             axes.plot(curve["vout_pp_v"][picked][order] * 1e3, curve["hd3_dbc_model"][picked][order],
                       color=color(corner), linestyle=GAIN_LINES[gain])
-    for value in transistors:
-        gain = gain_of(value, "hd3")
-        axes.plot(HD3_SWING_MVPP, value.value, linestyle="none", marker=GAIN_MARKERS[gain], markersize=6,
-                  markerfacecolor="none", markeredgewidth=1.5, color=color(value.corner))
+    for corner in corners:
+        for gain, (swing, hd3) in chain_tones(folders[corner]).items():
+            axes.plot(swing, hd3, linestyle="none", marker=GAIN_MARKERS[gain], markersize=6,
+                      markerfacecolor="none", markeredgewidth=1.5, color=color(corner))
     limit = float(run.rows["hd3"]["max"])
     axes.axhline(limit, color="gray", linestyle=":")
 
@@ -471,10 +519,9 @@ def hd3_figure(run):
     axes.set_ylabel("HD3 (dBc)")
     axes.set_title("HD3 of a 200 MHz tone against output swing")
 
-    transistor_corners = [corner for corner in run.corners if corner in {value.corner for value in transistors}]
-    caption = (f"Lines from the Verilog-A model in the model bench of sign-off run {run.name} at {words(corners)}, "
-               f"markers from the hd3 bench of the same run at {words(transistor_corners)}, 0.4 pF, "
-               "on the transistors with the extracted TIA in the chain.")
+    caption = (f"Lines from the Verilog-A model in the model bench of sign-off run {run.name} at {words(corners)}; "
+               "markers from the same bench's 200 MHz tones on the transistors with the extracted TIA in the "
+               "chain, at the swing that they reached (the hd3 row's own figures are in the table above), 0.4 pF.")
     return figure, "HD3 against output swing", caption
 
 
@@ -582,9 +629,11 @@ def build(runs_directory):
 
     blocks = {("table", name): results_table(run, pending) for name, run in runs.items()}
     blocks[("layout", None)] = layout_block(runs["tia_pair"])
+    blocks[("model", "cards")] = model_cards(runs["malift"])
 
     figures = {}
-    makers = (("transimpedance", transimpedance_figure), ("gain_law", gain_law_figure), ("noise", noise_figure),
+    makers = (("transimpedance", transimpedance_figure), ("gain_law", gain_law_figure),
+              ("bandwidth", bandwidth_figure), ("noise", noise_figure),
               ("hd3", hd3_figure), ("sndr", sndr_figure), ("offset", offset_figure))
     for name, maker in makers:
         figure, title, caption = maker(runs["malift"])

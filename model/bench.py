@@ -359,7 +359,8 @@ def run():
     write_csv(directory / "hd3_swing.csv", ("gain", "vout_pp_v", "hd3_dbc_model"), swing_rows)
     (directory / "fit.json").write_text(json.dumps(
         {"params": params, "quality": quality, "card": card,
-         "chain_hd3_dbc": {str(g): tones[g]["hd3_dbc"] for g in (0, 1)}}, indent=1))
+         "chain_hd3_dbc": {str(g): tones[g]["hd3_dbc"] for g in (0, 1)},
+         "chain_vout_pp_v": {str(g): tones[g]["vout_pp"] for g in (0, 1)}}, indent=1))
 
     return {
         "zt_error_db": abs(float(error_db[-1])),
