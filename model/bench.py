@@ -56,7 +56,7 @@ def run_deck(directory, name, text):
     return text
 
 
-def chain_header(directory, gain):
+def chain_header(gain):
     """Lines that every transistor deck starts with: the corner, the cells and the fixture."""
     return "\n".join((
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -91,7 +91,7 @@ def chain_ac(directory, pins):
             f"alter vgain_src dc = {pin:.6g}\n{settled_op()}"
             f"if settled = 1\n  ac dec 20 10 10g\n  write chain_ac_{index}.raw v(outp) v(outn)\nend\n")
     run_deck(directory, "chain_ac",
-             "MALIFT model bench: whole chain, ac at each pin voltage\n" + chain_header(directory, 1)
+             "MALIFT model bench: whole chain, ac at each pin voltage\n" + chain_header(1)
              + "\n.control\nset num_threads=1\n" + "".join(blocks) + ".endc\n.end\n")
     results = []
     for index, pin in enumerate(pins):
@@ -109,7 +109,7 @@ def read_ac(directory, file_name):
 def chain_noise(directory, gain):
     name = f"chain_noise_g{gain}"
     run_deck(directory, name,
-             f"MALIFT model bench: whole chain, noise at gain {gain}\n" + chain_header(directory, gain)
+             f"MALIFT model bench: whole chain, noise at gain {gain}\n" + chain_header(gain)
              + "\n.control\nset num_threads=1\n" + settled_op()
              + f"if settled = 1\n  let vcm_out = (v(outp) + v(outn))/2\n  echo \"$&vcm_out\" > {name}.vcm\n"
              f"  let vin_dc = v(iin)\n  echo \"$&vin_dc\" > {name}.vin\n  ac dec 40 1k 10g\n  write {name}_ac.raw v(outp) v(outn)\n"
@@ -139,7 +139,7 @@ def chain_hd3(directory, gain):
     name = f"chain_hd3_g{gain}"
     stop = 10e-9 + CHAIN_PERIODS / TONE
     run_deck(directory, name,
-             f"MALIFT model bench: whole chain, 200 MHz tone at gain {gain}\n" + chain_header(directory, gain)
+             f"MALIFT model bench: whole chain, 200 MHz tone at gain {gain}\n" + chain_header(gain)
              + "\n.control\nset num_threads=1\n" + settled_op() + "if settled = 1\n"
              + TONE_CONTROL.format(tone=TONE, swing=SWING, name=name) + settled_op() + "end\n"
              + f"if settled = 1\n  tran 20p {stop:.6g} 9n\n  write {name}.raw v(outp) v(outn)\nend\n.endc\n.end\n")
@@ -177,7 +177,7 @@ def midband(frequency, zt):
     return reference
 
 
-def fit_all(vdd, chain, noise_runs, tones):
+def fit_all(chain, noise_runs, tones):
     pins = np.array([pin for pin, _, _ in chain])
     zt_mid = np.array([midband(f, z) for _, f, z in chain])
     law = fit.fit_gain_law(pins, zt_mid)
@@ -304,7 +304,7 @@ def run():
     chain = chain_ac(directory, pins)
     noise_runs = {gain: chain_noise(directory, gain) for gain in (0, 1)}
     tones = {gain: chain_hd3(directory, gain) for gain in (0, 1)}
-    params, quality, data = fit_all(vdd, chain, noise_runs, tones)
+    params, quality, data = fit_all(chain, noise_runs, tones)
     card = model_card(params)
 
     # agreement of the midband transimpedance at every pin voltage, maximum gain the row
