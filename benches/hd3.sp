@@ -8,17 +8,8 @@ set num_threads=1
 op
 .include settle_chain.inc
 if settled = 1
-  * tone for 500 mVpp from the transimpedance at 200 MHz
-  ac lin 1 200meg 200meg
-  let zt_200 = mag(v(outp) - v(outn))
-  let idk = @ipd[dc]
-  let ipp = 0.5/zt_200
-  let iavg = idk + ipp/2
-  let iamp = ipp/2
-  let ipp_ua = 1e6*ipp
-  echo "tone_ipp_ua = $&ipp_ua"
-  alter @ipd[dc] = iavg
-  alter @ipd[sin] = [ $&iavg $&iamp 200meg ]
+  set tone_swing = 0.5
+  .include tone.inc
   * the lit operating point that the transient starts from, checked as the dark one
   op
   .include settle_chain.inc

@@ -16,7 +16,7 @@ from . import fit, sndr
 
 PINS = 13                     # pin voltages, vdd * k / (PINS - 1)
 CPD = 0.4e-12                 # photodiode capacitance of every fitted run
-TONE = 200e6                  # HD3 and SNDR tone
+TONE = 200e6                  # HD3 and SNDR tone, as in benches/tone.inc
 SWING = 0.5                   # V peak-to-peak, differential output
 CHAIN_PERIODS = 2             # periods analysed after a 10 ns lead-in (transistors)
 MODEL_PERIODS = 8             # periods analysed after a 40 ns lead-in (model)
@@ -122,26 +122,20 @@ def chain_noise(directory, gain):
             real_vector(vectors, "inoise_spectrum", name), zt_frequency, zt, directory)
 
 
-TONE_CONTROL = """  ac lin 1 {tone} {tone}
-  let zt_tone = mag(v(outp) - v(outn))
-  let idk = @ipd[dc]
-  let ipp = {swing}/zt_tone
-  let iavg = idk + ipp/2
-  let iamp = ipp/2
-  echo "$&ipp" > {name}.ipp
-  alter @ipd[dc] = iavg
-  alter @ipd[sin] = [ $&iavg $&iamp {tone} ]
-"""
+# each tone deck writes its photocurrent's peak-to-peak value to tone.ipp
+def tone_lines(swing):
+    return f"  set tone_swing = {swing:.6g}\n  .include {BENCHES / 'tone.inc'}\n"
 
 
 def chain_hd3(directory, gain):
     """HD3 of the transistors at 500 mVpp: 20 ps steps, 10 ns lead-in, the last periods."""
     name = f"chain_hd3_g{gain}"
     stop = 10e-9 + CHAIN_PERIODS / TONE
+    (directory / "tone.ipp").unlink(missing_ok=True)
     run_deck(directory, name,
              f"MALIFT model bench: whole chain, 200 MHz tone at gain {gain}\n" + chain_header(gain)
              + "\n.control\nset num_threads=1\n" + settled_op() + "if settled = 1\n"
-             + TONE_CONTROL.format(tone=TONE, swing=SWING, name=name) + settled_op() + "end\n"
+             + tone_lines(SWING) + settled_op() + "end\n"
              + f"if settled = 1\n  tran 20p {stop:.6g} 9n\n  write {name}.raw v(outp) v(outn)\nend\n.endc\n.end\n")
     return read_tone(directory, name, CHAIN_PERIODS)
 
@@ -151,7 +145,7 @@ def read_tone(directory, name, periods):
     time = real_vector(vectors, "time", name)
     vout = real_vector(vectors, "v(outp)", name) - real_vector(vectors, "v(outn)", name)
     figures = hd3.figures(time, vout, TONE, periods)
-    ipp = read_number(directory / f"{name}.ipp")
+    ipp = read_number(directory / "tone.ipp")
     return {"hd3_dbc": figures["hd3_dbc"], "vout_pp": figures["vout_pp_mv"] * 1e-3, "ipp": ipp,
             "time": time, "vout": vout}
 
@@ -267,9 +261,10 @@ def model_tone(directory, card, name, pin, ipp=None, swing=SWING, with_noise=Fal
     """The model at pin voltage pin with a 200 MHz tone: of ipp, or else for swing at the tone.
     Noiseless transient (Verilog-A noise is silent in a transient), then .noise if asked."""
     stop = 40e-9 + MODEL_PERIODS / TONE
+    (directory / "tone.ipp").unlink(missing_ok=True)
     tone = (f"  let ipp = {ipp:.9g}\n  let idk = @ipd[dc]\n  let iavg = idk + ipp/2\n  let iamp = ipp/2\n"
-            f"  echo \"$&ipp\" > {name}.ipp\n  alter @ipd[dc] = iavg\n  alter @ipd[sin] = [ $&iavg $&iamp {TONE} ]\n"
-            if ipp is not None else TONE_CONTROL.format(tone=TONE, swing=swing, name=name))
+            f"  echo \"$&ipp\" > tone.ipp\n  alter @ipd[dc] = iavg\n  alter @ipd[sin] = [ $&iavg $&iamp {TONE} ]\n"
+            if ipp is not None else tone_lines(swing))
     noise_lines = (f"noise v(outp,outn) ipd dec 40 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1\nsetplot noise1\n"
                    f"write {name}_noise.raw onoise_spectrum\n" if with_noise else "")
     run_deck(directory, name, f"MALIFT model bench: the model, 200 MHz tone\n" + model_header(1, card)

@@ -82,6 +82,8 @@ Run the tests (pytest on the measurement code, then `signoff run` on every confi
 
     signoff sim signoff/malift.toml ac --corner tt
 
+After `make test`, `make datasheet` writes doc/datasheet.md and its plots in doc/datasheet/ from the sign-off runs in `build/signoff`, and `make picture` redraws the layout picture.
+
 ## Repository
 
 | Path | Contents |
