@@ -67,8 +67,9 @@ def fit_gain_law(vg, zt):
                 start = np.clip([math.log(zt[-1] * 1.1), k_start, k_start, math.log(b_start),
                                  middle - 0.1 - apart / 2.0, middle - 0.1 + apart / 2.0, math.log(v_s_start)],
                                 lower, upper)
-                result = least_squares(residual, start, bounds=(lower, upper), xtol=1e-12, ftol=1e-12,
-                                       max_nfev=4000)
+                # some starts wander at tt; 400 evaluations bound each without losing the best fit
+                result = least_squares(residual, start, bounds=(lower, upper), xtol=1e-10, ftol=1e-10,
+                                       max_nfev=400)
                 if best is None or result.cost < best.cost:
                     best = result
     law = unpack(best.x)

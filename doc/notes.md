@@ -99,4 +99,5 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **Indexing an operating-point value.** The offset bench now takes its lit point from the first sample of its drift transient, and a first version indexed every probe in the shared settle fragment ([0]). ngspice refuses to index the scalars of an op plot ("indexing a scalar"), so every run failed. The fragment now takes all four probes from its caller, and only the offset deck indexes them.
 - **CI time with the drawn TIA.** The extracted TIA keeps every finger as its own device, about 270 against 30 in the schematic, and each chain run became about three times slower. `.ci/run` took 35.5 min on two cores. The offset row's 160 runs were half of it. The offset bench now uses its transient's own operating point instead of a separate op, with 100 ns at a 5 ns step for the drift check, and hd3 and func run at 20 ps; the same run then took 29 min 17 s. Each shortened transient was checked against the old step on one or two runs (HD3 within 0.01 dB, swing within 0.1 mV, drift under 1e-5 mV).
 - **CI time with the model bench.** The model bench adds 13 ac sweeps, two noise runs and two tone transients of the whole chain at each corner. Every operating point of the chain benches took about 2.5 s, mostly in dynamic gmin stepping after plain Newton failed. Source stepping alone (`noopiter gminsteps=-1` in the fixture) reaches the same point, within 1e-8 V, in about 1.4 s on average over the four corners at both gains. The worst figure of every locked row is the previous closing run's, to the digits that the README gives.
+- **Gain law fit at tt.** The model bench's fit of the gain law took 110 s at tt, against under 1 s at the other corners, because some of its 18 starts wandered for up to 4000 evaluations. Each start now stops at 400 evaluations with tolerances of 1e-10, which takes 13 s and finds the same law (0.018 dB worst error). The clean-clone CI run before this change took 25 min 44 s on two cores.
 
