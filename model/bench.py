@@ -49,9 +49,11 @@ def run_deck(directory, name, text):
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise BenchError(f"{deck.name}: ngspice exited with {done.returncode}; see {log.name}")
+    # ngspice drops a line that it cannot read with only a warning, and runs on
     for line in text.splitlines():
-        low = line.lower()
-        if low.startswith("error") or "simulation interrupted" in low or "unsettled operating point" in low:
+        low = line.strip().lower()
+        dropped = low.startswith("warning") and "ignored" in low
+        if low.startswith("error") or dropped or "simulation interrupted" in low or "unsettled operating point" in low:
             raise BenchError(f"{deck.name}: {line.strip()} (see {log.name})")
     return text
 
@@ -184,7 +186,7 @@ def fit_all(chain, noise_runs, tones):
         upper = frequency >= 30e6
         poles.append(fit.fit_poles(frequency[upper], 20.0 * np.log10(np.abs(zt[upper]) / reference)))
     pole_laws = fit.fit_pole_laws(d, poles)
-    low = fit.fit_low_corner(np.array(f_low), zt_mid)
+    low = fit.fit_low_corner(np.array(f_low), zt_mid, law["zt_max"])
 
     # noise: the input noise current from the output noise at maximum gain over |zt H|^2,
     # the output noise voltage from what the input noise leaves of the output noise at
@@ -205,7 +207,7 @@ def fit_all(chain, noise_runs, tones):
         model_in_rms = noise.integrated_rms(frequency_min, input_noise_at_output(frequency_min, pins[0], params),
                                             *NOISE_BAND)
         params["sv_out"] = max(transistor_rms ** 2 - model_in_rms ** 2, 0.0) / (NOISE_BAND[1] - NOISE_BAND[0])
-    params["f_low_per_ohm"] = low["f_low_per_ohm"]
+    params["f_low_max"], params["low_exp"] = low["f_low_max"], low["low_exp"]
 
     # cubics from HD3 at both gain extremes: input amplitude and output amplitude
     cubic = fit.fit_cubics([tones[g]["hd3_dbc"] for g in (0, 1)],
@@ -221,7 +223,7 @@ def fit_all(chain, noise_runs, tones):
     params["polarity"] = -1.0 if at_midband.real < 0.0 else 1.0
     quality = {"law_rms_db": law["rms_error_db"], "law_max_db": law["max_error_db"],
                "pole_fit_max_db": max(p["max_error_db"] for p in poles),
-               "f_low_spread_db": low["spread_db"], "noise_fit_max_db": noise_in["max_error_db"]}
+               "f_low_max_error_db": low["max_error_db"], "noise_fit_max_db": noise_in["max_error_db"]}
     return params, quality, {"pins": pins, "zt_mid": zt_mid, "poles": poles, "f_low": f_low}
 
 
@@ -242,7 +244,7 @@ def input_noise_at_output(frequency, vg, params):
 
 def model_card(params):
     names = list(fit.GAIN_LAW) + [f"{n}_{e}" for n in fit.POLES for e in ("hi", "lo", "bow")] + [
-        "f_low_per_ohm", "sn", "f_c", "f_n", "sv_out", "c3_in", "c3_out", "polarity", "vcm", "vin"]
+        "f_low_max", "low_exp", "sn", "f_c", "f_n", "sv_out", "c3_in", "c3_out", "polarity", "vcm", "vin"]
     return ".model malift_fit malift " + " ".join(f"{n}={params[n]:.9g}" for n in names)
 
 

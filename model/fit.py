@@ -181,17 +181,26 @@ def fit_pole_laws(d, poles):
 
 
 # LOWER CORNER
-def fit_low_corner(f_low, zt):
-    """f_low = f_low_per_ohm zt, as the geometric mean of f_low / zt."""
+def low_corner(zt, f_low_max, low_exp, zt_max):
+    """f_low = f_low_max (zt / zt_max)^low_exp: the offset loop's gain follows the chain's."""
+    return f_low_max * (np.asarray(zt, dtype=float) / zt_max) ** low_exp
+
+
+def fit_low_corner(f_low, zt, zt_max):
+    """f_low_max and low_exp of low_corner, by least squares on the logarithms."""
     f_low = np.asarray(f_low, dtype=float)
     zt = np.asarray(zt, dtype=float)
-    if f_low.size == 0 or f_low.size != zt.size:
-        raise MeasureError("lower corner fit needs one corner per transimpedance")
-    if not (np.all(np.isfinite(f_low)) and np.all(np.isfinite(zt)) and np.all(f_low > 0.0) and np.all(zt > 0.0)):
+    if f_low.size < 2 or f_low.size != zt.size:
+        raise MeasureError("lower corner fit needs one corner per transimpedance, at least two")
+    if not (np.all(np.isfinite(f_low)) and np.all(np.isfinite(zt)) and np.all(f_low > 0.0) and np.all(zt > 0.0)
+            and math.isfinite(zt_max) and zt_max > 0.0):
         raise MeasureError("lower corner fit: a corner or transimpedance is not a positive finite number")
-    ratio = np.log(f_low / zt)
-    return {"f_low_per_ohm": float(np.exp(ratio.mean())),
-            "spread_db": float(20.0 * np.ptp(ratio) / math.log(10.0))}
+    if np.ptp(np.log(zt)) < math.log(1.5):
+        raise MeasureError("lower corner fit: the transimpedances span less than 3.5 dB")
+    low_exp, offset = np.polyfit(np.log(zt / zt_max), np.log(f_low), 1)
+    f_low_max = math.exp(offset)
+    error = 20.0 * np.log10(low_corner(zt, f_low_max, low_exp, zt_max) / f_low)
+    return {"f_low_max": f_low_max, "low_exp": float(low_exp), "max_error_db": float(np.max(np.abs(error)))}
 
 
 # NOISE

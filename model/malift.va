@@ -24,7 +24,8 @@ module malift(iin, vgain, outp, outn, vss);
     parameter real v_s = 0.05 from (0:inf);         // V
 
     // LOWER CORNER
-    parameter real f_low_per_ohm = 2.0 from (0:inf); // Hz per Ohm of zt
+    parameter real f_low_max = 20.0e3 from (0:inf);  // at zt = zt_max, Hz
+    parameter real low_exp = 1.0;                   // f_low grows as zt^low_exp
 
     // UPPER POLES, FULL GAIN (hi), NO GAIN (lo), BOW AT d = 0.5
     parameter real f1_hi = 1.0e9 from (0:inf);      // Hz
@@ -61,7 +62,7 @@ module malift(iin, vgain, outp, outn, vss);
         zt = zt_max / ((1.0 + k1 * d1) * (1.0 + k2 * d2));
 
         // corners
-        w_low = `M_TWO_PI * f_low_per_ohm * zt;
+        w_low = `M_TWO_PI * f_low_max * pow(zt / zt_max, low_exp);
         w1 = `M_TWO_PI * (f1_hi * (1.0 - d) + f1_lo * d + 4.0 * f1_bow * d * (1.0 - d));
         q1 = q1_hi * (1.0 - d) + q1_lo * d + 4.0 * q1_bow * d * (1.0 - d);
         w2 = `M_TWO_PI * (f2_hi * (1.0 - d) + f2_lo * d + 4.0 * f2_bow * d * (1.0 - d));

@@ -120,23 +120,39 @@ def test_pole_laws_recovered():
 
 
 # LOWER CORNER
-def test_low_corner_proportional_to_zt():
+def test_low_corner_power_law_recovered():
     zt = fit.gain_law(PINS, LAW)
 
-    result = fit.fit_low_corner(1.5 * zt, zt)
+    result = fit.fit_low_corner(fit.low_corner(zt, 30e3, 1.1, LAW["zt_max"]), zt, LAW["zt_max"])
 
-    assert result["f_low_per_ohm"] == pytest.approx(1.5, rel=1e-12)
-    assert result["spread_db"] == pytest.approx(0.0, abs=1e-9)
+    assert result["f_low_max"] == pytest.approx(30e3, rel=1e-9)
+    assert result["low_exp"] == pytest.approx(1.1, rel=1e-9)
+    assert result["max_error_db"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_low_corner_spread():
+def test_low_corner_doubled_is_told_apart():
     zt = fit.gain_law(PINS, LAW)
-    f_low = 1.5 * zt
+
+    result = fit.fit_low_corner(fit.low_corner(zt, 60e3, 1.1, LAW["zt_max"]), zt, LAW["zt_max"])
+
+    assert result["f_low_max"] == pytest.approx(60e3, rel=1e-9)
+    assert result["low_exp"] == pytest.approx(1.1, rel=1e-9)
+
+
+def test_low_corner_outlier_shows_in_error():
+    zt = fit.gain_law(PINS, LAW)
+    f_low = fit.low_corner(zt, 30e3, 1.0, LAW["zt_max"])
     f_low[4] *= 2
 
-    result = fit.fit_low_corner(f_low, zt)
+    result = fit.fit_low_corner(f_low, zt, LAW["zt_max"])
 
-    assert result["spread_db"] == pytest.approx(20 * math.log10(2), rel=1e-9)
+    assert result["max_error_db"] > 3.0
+
+
+def test_low_corner_flat_transimpedance_fails():
+    zt = np.full(PINS.size, 1e4)
+    with pytest.raises(MeasureError):
+        fit.fit_low_corner(np.full(PINS.size, 20e3), zt, 1e4)
 
 
 # NOISE
@@ -245,7 +261,7 @@ def test_pole_laws_need_the_gain_range(d):
 def test_infinite_low_corner_fails():
     zt = fit.gain_law(PINS, LAW)
     with pytest.raises(MeasureError):
-        fit.fit_low_corner(spoiled(1.5 * zt, 3, math.inf), zt)
+        fit.fit_low_corner(spoiled(1.5 * zt, 3, math.inf), zt, LAW["zt_max"])
 
 
 @pytest.mark.parametrize("frequency, power", [

@@ -81,6 +81,7 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **Noise without a flicker term.** A white input noise with a rise at high frequency missed the chain's density by up to 11.6 dB, because flicker noise dominates below about 10 MHz (0.48 nA/sqrt(Hz) at 10 kHz, 11 pA/sqrt(Hz) in the passband at tt). The input noise now has a flicker corner.
 - **Output noise counted twice.** The input noise was first fitted to the input-referred density at maximum gain, which already holds the output stages' noise, and the output noise from minimum gain was then added on top. The model's input noise came out at 0.488 uA against 0.383 uA at tt. Both are now fitted to output densities over |zt H| and each is taken off before the other's fit, in six rounds. The model gives 0.378 uA at tt.
 - **Cubics taken in phase.** The two cubic terms are solved from HD3 at both gain extremes with both third harmonics taken in phase, which left the model 0.5 to 1.2 dB worse than the transistors. The targets are now corrected once by the model's own HD3 transient.
+- **Lower corner proportional to the gain.** The offset loop's corner was first taken as proportional to the transimpedance, with one ratio from the geometric mean over the pin voltages. Half the pin voltages sit at minimum gain, where the ratio is lowest, so the model's corner at maximum gain came out 24% low at ff_cold (27.0 against 35.5 kHz). The corner now follows a power of the transimpedance (exponents 1.03 to 1.10), and the model gives 32.5 kHz there.
 - **Transient record one step short.** The model bench's transistor tone saved from 10 ns and analysed two periods to the end, and the first saved point fell 6 ps after 10 ns, so the record was 9.994 ns long and the analysis stopped. It now saves from 9 ns.
 
 ## Attempts on rows still unmet
@@ -100,4 +101,5 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **CI time with the drawn TIA.** The extracted TIA keeps every finger as its own device, about 270 against 30 in the schematic, and each chain run became about three times slower. `.ci/run` took 35.5 min on two cores. The offset row's 160 runs were half of it. The offset bench now uses its transient's own operating point instead of a separate op, with 100 ns at a 5 ns step for the drift check, and hd3 and func run at 20 ps; the same run then took 29 min 17 s. Each shortened transient was checked against the old step on one or two runs (HD3 within 0.01 dB, swing within 0.1 mV, drift under 1e-5 mV).
 - **CI time with the model bench.** The model bench adds 13 ac sweeps, two noise runs and two tone transients of the whole chain at each corner. Every operating point of the chain benches took about 2.5 s, mostly in dynamic gmin stepping after plain Newton failed. Source stepping alone (`noopiter gminsteps=-1` in the fixture) reaches the same point, within 1e-8 V, in about 1.4 s on average over the four corners at both gains. The worst figure of every locked row is the previous closing run's, to the digits that the README gives.
 - **Gain law fit at tt.** The model bench's fit of the gain law took 110 s at tt, against under 1 s at the other corners, because some of its 18 starts wandered for up to 4000 evaluations. Each start now stops at 400 evaluations with tolerances of 1e-10, which takes 13 s and finds the same law (0.018 dB worst error). The clean-clone CI run before this change took 25 min 44 s on two cores.
+- **A deck line that ngspice cannot read.** ngspice drops such a line with a warning ("... is not a valid resistor instance line, ignored!") and runs the rest, and exits with 0. A test of the model bench's runner found that its decks would then pass. The runner now fails on any warning of a line ignored, as on an error line.
 
