@@ -293,11 +293,24 @@ def table_line(run, spec, pending):
     return "| " + " | ".join(cells) + " |"
 
 
+def corner_line(run, spec):
+    """The row's worst figure at each corner, over its conditions and samples there."""
+    cells = [spec["name"], limit_text(spec)]
+    for corner in run.corners:
+        here = [value.value for value in run.values[spec["name"]] if value.corner == corner]
+        cells.append(formatted(min(here, key=lambda value: margin_of(spec, value))) if here else "not run")
+    return "| " + " | ".join(cells) + " |"
+
+
 def results_table(run, pending):
     lines = [f"Sign-off run {run.name} at {words(run.corners)}, verdict {run.verdict}.", "",
              "| Row | Limit | Typical (tt) | Worst | Where | Margin | Status | Source | Run |",
              "|---|---|---|---|---|---|---|---|---|"]
     lines += [table_line(run, spec, pending) for spec in run.rows.values()]
+    lines += ["", f"Worst figure of each row at each corner of sign-off run {run.name}, in the row's unit:", "",
+              "| Row | Limit | " + " | ".join(run.corners) + " |",
+              "|---|---|" + "---|" * len(run.corners)]
+    lines += [corner_line(run, spec) for spec in run.rows.values()]
     return "\n".join(lines)
 
 

@@ -50,7 +50,7 @@ The locked corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C, slow passives
 
 ## Results at the locked corners
 
-Every transistor figure below comes from ngspice with the drawn and extracted TIA pair in the chain and every other block as a schematic with estimated wire loads. The model rows compare the Verilog-A model, fitted at each corner, with those runs.
+The tables and curves below come from the closing sign-off runs of 2026-12-21, `make test` inside `bash .ci/run` on a clean clone with two cores. Every transistor figure comes from ngspice with the drawn and extracted TIA pair in the chain and every other block as a schematic with estimated wire loads. The model rows compare the Verilog-A model, fitted at each corner, with those runs.
 
 {{ table malift }}
 
