@@ -192,7 +192,7 @@ The Verilog-A model is fitted at each locked corner by the model bench, from who
      - The upper corner dips between the gain extremes, where the triode devices are part on and the source networks' peaking no longer matches the stage gain. The passband rows hold at the extremes only, as the specification states them; the dip is given in the datasheet.
      - Upper corner at the worst pin voltage: 0.845 GHz at tt (0.70 V), 0.908 GHz at ss_hot (0.63 V), 0.911 GHz at ss_cold (0.72 V), 0.935 GHz at ff_cold (0.88 V). Peaking stays at 0.58 dB or less at every pin voltage.
    * - M2
-     - The two VGA stages turn on at different pin voltages, stage 2 later, because its source sits about 60 mV higher. The gain law is steepest between 0.6 and 0.8 V, about 100 dB/V at tt, so the gain pin's source must be quiet there.
+     - The two VGA stages turn on at different pin voltages, stage 2 later, because its source sits about 50 mV higher. The gain law is steepest between 0.6 and 0.8 V, about 100 dB/V at tt, so the gain pin's source must be quiet there.
      - Closing run: fitted thresholds of stage 1 and stage 2 0.75 / 0.96 V at tt, 0.61 / 0.73 V at ss_hot, 0.66 / 0.78 V at ss_cold and 0.66 / 0.89 V at ff_cold; the law fits within 0.06 dB at every corner (law_max_error_db).
    * - M3
      - The input-referred noise has a flicker corner of 17 to 25 MHz, so flicker noise is 12 to 20% of the noise power integrated from 10 kHz to 1 GHz. Its source among the blocks was not traced.

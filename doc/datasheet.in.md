@@ -70,7 +70,7 @@ The tables and curves below come from the closing sign-off runs of 2026-12-21, `
 
 {{ figure gain_law }}
 
-The gain law is steepest between 0.6 and 0.8 V, about 100 dB/V at tt, so noise on vgain's source must be kept low there. Stage 2 turns on later than stage 1 because its source sits about 60 mV higher.
+The gain law is steepest between 0.6 and 0.8 V, about 100 dB/V at tt, so noise on vgain's source must be kept low there. Stage 2 turns on later than stage 1 because its source sits about 50 mV higher.
 
 {{ figure bandwidth }}
 

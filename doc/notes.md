@@ -76,7 +76,7 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 
 ## Verilog-A model
 
-- **One threshold for both VGA stages.** The first gain law had one triode threshold for both stages. It fitted tt within 0.03 dB but stuck at its bounds at ff_cold, with 1.35 dB of error. Stage 2's source sits about 60 mV above stage 1's (sref2 against sref), so its device turns on later, and at ff_cold the two steps spread apart. Each stage now has its own threshold, and the law fits every corner within 0.06 dB over 13 pin voltages.
+- **One threshold for both VGA stages.** The first gain law had one triode threshold for both stages. It fitted tt within 0.03 dB but stuck at its bounds at ff_cold, with 1.35 dB of error. Stage 2's source sits about 50 mV above stage 1's (sref2 against sref), so its device turns on later, and at ff_cold the two steps spread apart. Each stage now has its own threshold, and the law fits every corner within 0.06 dB over 13 pin voltages.
 - **Poles linear in the degeneration.** A straight line between the pole figures at full gain and at no gain missed the dip of the upper corner between the extremes (0.85 GHz at tt, 0.7 V) and put the model's upper corner at maximum gain 4% low. The law now has a bow term, and the gain extremes weigh ten times more in its fit. The model's upper corner at maximum gain is within 0.6% of the transistors' at every corner.
 - **Noise without a flicker term.** A white input noise with a rise at high frequency missed the chain's density by up to 11.6 dB, because flicker noise dominates below about 10 MHz (0.48 nA/sqrt(Hz) at 10 kHz, 11 pA/sqrt(Hz) in the passband at tt). The input noise now has a flicker corner.
 - **Output noise counted twice.** The input noise was first fitted to the input-referred density at maximum gain, which already holds the output stages' noise, and the output noise from minimum gain was then added on top. The model's input noise came out at 0.488 uA against 0.383 uA at tt. Both are now fitted to output densities over |zt H| and each is taken off before the other's fit, in six rounds. The model gives 0.378 uA at tt.
@@ -99,7 +99,7 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **Stand-in cells in a scratch run.** One loop study ran against placeholder cells because an environment variable did not carry over between shells, which showed a railed servo that the real cells do not have. Runs now name their netlists explicitly.
 - **Indexing an operating-point value.** The offset bench now takes its lit point from the first sample of its drift transient, and a first version indexed every probe in the shared settle fragment ([0]). ngspice refuses to index the scalars of an op plot ("indexing a scalar"), so every run failed. The fragment now takes all four probes from its caller, and only the offset deck indexes them.
 - **CI time with the drawn TIA.** The extracted TIA keeps every finger as its own device, about 270 against 30 in the schematic, and each chain run became about three times slower. `.ci/run` took 35.5 min on two cores. The offset row's 160 runs were half of it. The offset bench now uses its transient's own operating point instead of a separate op, with 100 ns at a 5 ns step for the drift check, and hd3 and func run at 20 ps; the same run then took 29 min 17 s. Each shortened transient was checked against the old step on one or two runs (HD3 within 0.01 dB, swing within 0.1 mV, drift under 1e-5 mV).
-- **CI time with the model bench.** The model bench adds 13 ac sweeps, two noise runs and two tone transients of the whole chain at each corner. Every operating point of the chain benches took about 2.5 s, mostly in dynamic gmin stepping after plain Newton failed. Source stepping alone (`noopiter gminsteps=-1` in the fixture) reaches the same point, within 1e-8 V, in about 1.4 s on average over the four corners at both gains. The worst figure of every locked row is the previous closing run's, to the digits that the README gives.
+- **CI time with the model bench.** The model bench adds 13 ac sweeps, two noise runs and two tone transients of the whole chain at each corner. Every operating point of the chain benches took about 2.5 s, mostly in dynamic gmin stepping after plain Newton failed. Source stepping alone (`noopiter gminsteps=-1` in the fixture) reaches the same point, within 1e-8 V, in about 1.4 s on average over the four corners at both gains. The worst figure of every locked row is the previous closing run's, to the digits that the README gives. With the model bench, `.ci/run` on a clean clone took 24 min 4 s on two cores (taskset -c 0,1), against 29 min 17 s before this round without it.
 - **Gain law fit at tt.** The model bench's fit of the gain law took 110 s at tt, against under 1 s at the other corners, because some of its 18 starts wandered for up to 4000 evaluations. Each start now stops at 400 evaluations with tolerances of 1e-10, which takes 13 s and finds the same law (0.018 dB worst error). The clean-clone CI run before this change took 25 min 44 s on two cores.
 - **A deck line that ngspice cannot read.** ngspice drops such a line with a warning ("... is not a valid resistor instance line, ignored!") and runs the rest, and exits with 0. A test of the model bench's runner found that its decks would then pass. The runner now fails on any warning of a line ignored, as on an error line.
 
