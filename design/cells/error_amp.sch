@@ -124,14 +124,14 @@ C {sg13g2_pr/rhigh.sym} 2300 -100 0 0 {name=Ry w=0.5e-6 l=736e-6 model=rhigh bod
 C {lab_pin.sym} 2300 -130 0 1 {name=l67 lab=y}
 C {lab_pin.sym} 2300 -70 0 1 {name=l68 lab=ctrl}
 T {2 MOhm with Cy: slow path rolled off above 8 kHz, where the fast path takes over, so the two sum flat and the mirror poles stay out of the crossover} 2360 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 150 0 0 {name=Cy model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 150 0 0 {name=Cy model=cap_cmim w=58e-6 l=58e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 2300 120 0 1 {name=l69 lab=y}
 C {lab_pin.sym} 2300 180 0 1 {name=l70 lab=vss}
-T {Cy 10 pF} 2360 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 150 0 0 {name=Cint model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
+T {Cy 10 pF as two 5 pF cells} 2360 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 150 0 0 {name=Cint model=cap_cmim w=66.4e-6 l=66.4e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 2600 120 0 1 {name=l71 lab=ctrl}
 C {lab_pin.sym} 2600 180 0 1 {name=l72 lab=vss}
-T {C_int 20 pF} 2660 100 0 0 0.2 0.2 {}
+T {C_int 20 pF as three 6.6 pF cells} 2660 100 0 0 0.2 0.2 {}
 T {outp, outn ~0.2 to 0.5 V; gfp, gsp alike; cf ~0.45 to 0.75 V; f ~0.1 to 0.2 V} -500 400 0 0 0.25 0.25 {}
 T {ct ~0.45 to 0.75 V; d1, d2 ~0.15 to 0.32 V; pm ~vdd - 0.45 to 0.6 V; y = ctrl at DC} -500 430 0 0 0.25 0.25 {}
 T {ctrl ~0.2 V in the dark (crf), up to 0.6 V at full light} -500 460 0 0 0.25 0.25 {}

@@ -52,10 +52,10 @@ C {sg13g2_pr/rppd.sym} 770 100 0 0 {name=Rk w=2e-6 l=1.8e-6 model=rppd body=vss 
 C {lab_pin.sym} 770 70 0 1 {name=l63 lab=sk}
 C {lab_pin.sym} 770 130 0 1 {name=l64 lab=vss}
 T {270 Ohm: soft turn-on, and up to 0.8 mA at ff, 85 C, 1.08 V with high resistors, where the minimum gain needs the most light} 830 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 650 -420 0 0 {name=Ct model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 650 -420 0 0 {name=Ct model=cap_cmim w=58e-6 l=58e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 650 -450 0 1 {name=l65 lab=t}
 C {lab_pin.sym} 650 -390 0 1 {name=l66 lab=vdd}
-T {10 pF: shunts the tail noise above a few MHz, where the replica side no longer cancels it} 710 -470 0 0 0.2 0.2 {}
+T {10 pF as two cells, shunts the tail noise above a few MHz, where the replica side no longer cancels it} 710 -470 0 0 0.2 0.2 {}
 T {TAIL MIRROR FROM THE SERVO} 1000 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=Mx l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -130 0 1 {name=l67 lab=pg}
@@ -73,7 +73,7 @@ C {sg13g2_pr/rhigh.sym} 1450 -380 0 0 {name=Rf w=0.5e-6 l=20e-6 model=rhigh body
 C {lab_pin.sym} 1450 -410 0 1 {name=l75 lab=pg}
 C {lab_pin.sym} 1450 -350 0 1 {name=l76 lab=tg}
 T {55 kOhm with 9.6 pF: tail gate filtered above 300 kHz} 1510 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1450 -230 0 0 {name=Cf model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1450 -230 0 0 {name=Cf model=cap_cmim w=56.6e-6 l=56.6e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1450 -260 0 1 {name=l77 lab=tg}
 C {lab_pin.sym} 1450 -200 0 1 {name=l78 lab=vdd}
 T {LOCAL BIAS} 0 180 0 0 0.3 0.3 {}
@@ -152,10 +152,10 @@ C {lab_pin.sym} 1320 770 0 1 {name=l121 lab=cmo}
 C {lab_pin.sym} 1280 800 0 0 {name=l122 lab=d1}
 C {lab_pin.sym} 1320 830 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 1320 800 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1600 800 0 0 {name=Ccm model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 800 0 0 {name=Ccm model=cap_cmim w=70.7e-6 l=70.7e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1600 770 0 1 {name=l125 lab=cmo}
 C {lab_pin.sym} 1600 830 0 1 {name=l126 lab=vss}
-T {15 pF integrator} 1660 750 0 0 0.2 0.2 {}
+T {15 pF integrator as two cells} 1660 750 0 0 0.2 0.2 {}
 T {SETPOINT RELIEF AT LOW TAIL CURRENT} 1900 180 0 0 0.3 0.3 {}
 T {At ff, 85 C, 1.08 V with high resistors sref sits below vref with no steering current, so a plain servo rails. Below a tail of about 0.1 mA the excess of Mpf over Mxb flows through Mxc into cmo and lowers the setpoint until the servo holds again. Above it Mxb pulls sh to vss and Mxc is off} 1900 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 350 0 0 {name=Mpf l=40u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

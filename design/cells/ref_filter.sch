@@ -13,8 +13,8 @@ C {sg13g2_pr/rppd.sym} 0 -120 1 0 {name=R1 w=1e-6 l=31e-6 model=rppd body=vss sp
 C {lab_pin.sym} -30 -120 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 30 -120 0 1 {name=l2 lab=out}
 T {8.1 kOhm with 10 pF puts the corner near 2 MHz} -60 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 120 -60 0 0 {name=C1 model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 -60 0 0 {name=C1 model=cap_cmim w=58e-6 l=58e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 120 -90 0 1 {name=l3 lab=out}
 C {lab_pin.sym} 120 -30 0 1 {name=l4 lab=vss}
-T {10 pF, kT/C 20 uV rms} 150 -40 0 0 0.2 0.2 {}
+T {10 pF as two cells, kT/C 20 uV rms} 150 -40 0 0 0.2 0.2 {}
 T {in, out ~0.8 V (0.72 to 0.86), no DC current} -380 40 0 0 0.25 0.25 {}
