@@ -8,12 +8,13 @@ xtia iin fbin iref iref tia_sig tia_ref vdd vss tia_pair
 xfol_sig tia_sig fol_sig ib_fol1 vdd vss follower
 xfol_ref tia_ref fol_ref ib_fol2 vdd vss follower
 xfilter fol_ref fil_ref vss ref_filter
-xvga1 fol_sig fil_ref v1p v1n sref vgain ib_vga1 vdd vss vga_stage
-xvga2 v1p v1n v2p v2n sref2 vgain ib_vga2 vdd vss vga_stage2
+xvga1 fol_sig fil_ref v1p v1n sref ictl1 ib_vga1 vdd vss vga_stage
+xvga2 v1p v1n v2p v2n sref2 ictl2 ib_vga2 vdd vss vga_stage2
+xctl vgain ictl1 ictl2 ib_ctl vdd vss gain_ctrl
 xbuf v2p v2n outp outn ib_buf vdd vss out_buffer
 xgm ctrl_gm iin iref sref cmo cmi vref ib_gm vdd vss offset_gm
 xerr outp outn ctrl_amp ib_err vdd vss error_amp
-xbias ibias ib_gm ib_vga1 ib_vga2 ib_buf ib_fol1 ib_fol2 ib_err vref vdd vss bias
+xbias ibias ib_gm ib_vga1 ib_vga2 ib_buf ib_fol1 ib_fol2 ib_err vref ib_ctl vdd vss bias
 
 * WIRE LOADS
 * 0.1 fF per um of route to vss; estimated route length beside each net. The TIA
@@ -33,7 +34,9 @@ cw_sref sref vss 20f          $ 200 um, VGA stage 1 to servo
 cw_ctrl_amp ctrl_amp vss 10f  $ 100 um
 cw_ctrl_gm ctrl_gm vss 10f    $ 100 um
 cw_cmo cmo vss 2f             $ 20 um
-cw_vgain vgain vss 30f        $ 300 um, pad to both VGA stages
+cw_vgain vgain vss 10f        $ 100 um, pad to the gain controller
+cw_ictl1 ictl1 vss 15f        $ 150 um, gain controller to VGA stage 1
+cw_ictl2 ictl2 vss 15f        $ 150 um
 cw_vref vref vss 20f          $ 200 um
 cw_ib_gm ib_gm vss 20f        $ 200 um, bias lines
 cw_ib_vga1 ib_vga1 vss 20f    $ 200 um
@@ -42,6 +45,7 @@ cw_ib_buf ib_buf vss 30f      $ 300 um
 cw_ib_fol1 ib_fol1 vss 20f    $ 200 um
 cw_ib_fol2 ib_fol2 vss 20f    $ 200 um
 cw_ib_err ib_err vss 30f      $ 300 um
+cw_ib_ctl ib_ctl vss 20f      $ 200 um
 .ends malift_core
 
 * CHIP

@@ -15,6 +15,7 @@ C {iopin.sym} -500 -250 0 0 {name=p6 lab=ib_fol1}
 C {iopin.sym} -500 -220 0 0 {name=p7 lab=ib_fol2}
 C {iopin.sym} -500 -190 0 0 {name=p8 lab=ib_err}
 C {iopin.sym} -500 -160 0 0 {name=p9 lab=vref}
+C {iopin.sym} -500 -70 0 0 {name=p12 lab=ib_ctl}
 C {iopin.sym} -500 -130 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -500 -100 0 0 {name=p11 lab=vss}
 T {NMOS MIRRORS, 1.6 uA/um, L = 2 um for output resistance} -100 120 0 0 0.3 0.3 {}
@@ -93,3 +94,9 @@ T {ibias ~0.33 V (0.31 to 0.39)} -500 450 0 0 0.25 0.25 {}
 T {pref ~vdd - 0.45 V} -500 480 0 0 0.25 0.25 {}
 T {vref ~0.24 V (0.23 to 0.25)} -500 510 0 0 0.25 0.25 {}
 T {ib_* pins: PMOS outputs see 0.3 to 0.5 V, NMOS outputs vdd - 0.5 to vdd - 0.65 V} -500 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 250 0 0 {name=Mnc l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 220 0 1 {name=l1001 sig_type=std_logic lab=ib_ctl}
+C {lab_pin.sym} 1480 250 0 0 {name=l1002 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1520 280 0 1 {name=l1003 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 250 0 1 {name=l1004 sig_type=std_logic lab=vss}
+T {50 uA out of the gain controller} 1560 230 0 0 0.2 0.2 {}

@@ -38,6 +38,9 @@ T {ib_err} 75 43 0 1 0.2 0.2 {}
 B 5 97.5 67.5 102.5 72.5 {name=vref dir=inout}
 L 7 80 70 100 70 {}
 T {vref} 75 63 0 1 0.2 0.2 {}
+B 5 97.5 87.5 102.5 92.5 {name=ib_ctl dir=inout}
+L 7 80 90 100 90 {}
+T {ib_ctl} 75 83 0 1 0.2 0.2 {}
 B 5 -42.5 -122.5 -37.5 -117.5 {name=vdd dir=inout}
 L 7 -40 -120 -40 -100 {}
 T {vdd} -35 -95 0 0 0.2 0.2 {}

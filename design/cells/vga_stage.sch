@@ -10,7 +10,7 @@ C {iopin.sym} -900 -570 0 0 {name=p2 lab=inn}
 C {iopin.sym} -900 -540 0 0 {name=p3 lab=outp}
 C {iopin.sym} -900 -510 0 0 {name=p4 lab=outn}
 C {iopin.sym} -900 -480 0 0 {name=p5 lab=sref}
-C {iopin.sym} -900 -450 0 0 {name=p6 lab=vgain}
+C {iopin.sym} -900 -450 0 0 {name=p6 lab=ictl}
 C {iopin.sym} -900 -420 0 0 {name=p7 lab=ib}
 C {iopin.sym} -900 -390 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -900 -360 0 0 {name=p9 lab=vss}
@@ -163,29 +163,26 @@ C {lab_pin.sym} 800 250 0 1 {name=l48 sig_type=std_logic lab=outn}
 T {CN2 cap_cmim 7.45e-6x7.45e-6
 matches CN1} 840 200 0 0 0.2 0.2 {}
 T {DEGENERATION} -400 380 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -300 480 0 0 {name=RS w=2e-6 l=6.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 450 0 1 {name=l49 sig_type=std_logic lab=sp}
-C {lab_pin.sym} -300 510 0 1 {name=l50 sig_type=std_logic lab=sref}
-T {RS rppd 2e-6/6.3e-6
+C {sg13g2_pr/rppd.sym} -300 480 0 0 {name=RSA w=2e-6 l=3.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 450 0 1 {name=l1005 sig_type=std_logic lab=sp}
+C {lab_pin.sym} -300 510 0 1 {name=l1006 sig_type=std_logic lab=m}
+C {sg13g2_pr/rppd.sym} -300 600 0 0 {name=RSB w=2e-6 l=3.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 570 0 1 {name=l1007 sig_type=std_logic lab=m}
+C {lab_pin.sym} -300 630 0 1 {name=l1008 sig_type=std_logic lab=sref}
+T {RSA, RSB rppd 2e-6/3.15e-6, in series
 about 850 Ohm, sets the minimum
 gain with the triode off. Longer
 raises HD3 at minimum gain, since
 every stage input then swings more} -260 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 480 0 0 {name=CS model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 450 0 1 {name=l51 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 100 510 0 1 {name=l52 sig_type=std_logic lab=sref}
-T {CS cap_cmim 4.5e-6x4.5e-6
-30 fF. Its zero with RS offsets the output
-pole at minimum gain. 69 fF peaked 0.8 dB
-at ss_cold once the buffer was made faster} 140 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 480 0 0 {name=MV l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 480 0 0 {name=MV l=0.13u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 450 0 1 {name=l53 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 480 480 0 0 {name=l54 sig_type=std_logic lab=vgain}
+C {lab_pin.sym} 480 480 0 0 {name=l54 sig_type=std_logic lab=ictl}
 C {lab_pin.sym} 520 510 0 1 {name=l55 sig_type=std_logic lab=sref}
 C {lab_pin.sym} 520 480 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {MV 160u/0.13u ng=16
-about 6 Ohm fully on at vgain = vdd.
-Gate only, so vgain draws no current} 560 460 0 0 0.2 0.2 {}
+T {MV 240u/0.13u ng=24
+about 20 Ohm at the full Ictl (25 to 30 uA).
+Wider than at 160 um, since its gate now
+stops near vdd - 0.15 V at 1.08 V} 560 460 0 0 0.2 0.2 {}
 T {SPLIT TAILS AND BIAS} -400 640 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 740 0 0 {name=MT1 l=0.5u w=600u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 710 0 1 {name=l57 sig_type=std_logic lab=sp}
@@ -228,8 +225,58 @@ gx1, gx2    equal to pb, and so are gy1, gy2
 sp, sref    0.23 to 0.28 V (held by the servo)
 inp, inn    follower and ref_filter levels
 ib          0.28 to 0.38 V
-vgain       0 V to vdd, no DC current
+ictl        m + 0.30 to 0.69 V, 0 to 30 uA from gain_ctrl (below m when Ictl is nil)
+m           sp and sref plus up to 6 mV (Ictl through RSA and RSB)
 Bleeder Vsd 0.30 to 0.38 V against a Vdsat of 0.19 to 0.24 V. MF 14 to 22 uA.
 Tails 1.3 to 2.1 mA.
 Stage current 2.6 to 3.1 mA at 1.08 V, 3.3 to 3.4 mA at tt, 3.5 to 4.2 mA at 1.32 V (tails, MR and MS).
 Output polarity: outp - outn follows inp - inn.} -900 920 0 0 0.3 0.3 {}
+T {SOURCE-REFERRED GAIN CONTROL} 1000 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 480 0 0 {name=MD l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 450 0 1 {name=l1009 sig_type=std_logic lab=ictl}
+C {lab_pin.sym} 1080 480 0 0 {name=l1010 sig_type=std_logic lab=ictl}
+C {lab_pin.sym} 1120 510 0 1 {name=l1011 sig_type=std_logic lab=m}
+C {lab_pin.sym} 1120 480 0 1 {name=l1012 sig_type=std_logic lab=vss}
+T {MD 1.5u/0.13u
+replica of MV at 1/160 of its width.
+Ictl sets its Vgs, so MV's overdrive
+follows Ictl and not the threshold} 1160 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 480 0 0 {name=CG model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 450 0 1 {name=l1015 sig_type=std_logic lab=ictl}
+C {lab_pin.sym} 1900 510 0 1 {name=l1016 sig_type=std_logic lab=m}
+T {CG cap_cmim 18e-6x18e-6
+holds g on the source common mode m
+at signal frequencies} 1940 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 480 0 0 {name=CI model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 450 0 1 {name=l1001 sig_type=std_logic lab=ictl}
+C {lab_pin.sym} 2300 510 0 1 {name=l1002 sig_type=std_logic lab=inp}
+T {CI cap_cmim 8.2e-6x8.2e-6
+m carries half of inp, and MV's threshold
+rises about 0.09 V a volt of m by body effect,
+so g gets a little more than m} 2340 460 0 0 0.2 0.2 {}
+T {GAIN-TRACKING SOURCE CAPACITANCE} 1000 700 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 820 0 0 {name=CXA model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 790 0 1 {name=l1001 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1100 850 0 1 {name=l1002 sig_type=std_logic lab=p}
+T {CXA cap_cmim 20e-6x20e-6, 0.6 pF} 1140 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 820 0 0 {name=CXB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 790 0 1 {name=l1003 sig_type=std_logic lab=sref}
+C {lab_pin.sym} 1500 850 0 1 {name=l1004 sig_type=std_logic lab=q}
+T {CXB matches CXA} 1540 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 820 0 0 {name=MSW l=0.13u w=90u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 790 0 1 {name=l1005 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1880 820 0 0 {name=l1006 sig_type=std_logic lab=ictl}
+C {lab_pin.sym} 1920 850 0 1 {name=l1007 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1920 820 0 1 {name=l1008 sig_type=std_logic lab=vss}
+T {MSW 120u/0.13u, gate with MV's, so CXA and
+CXB join the sources as MV turns on.
+Their zero then keeps pace with the
+degeneration between the gain extremes} 1960 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2300 820 0 0 {name=RXA w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2300 790 0 1 {name=l1009 sig_type=std_logic lab=p}
+C {lab_pin.sym} 2300 850 0 1 {name=l1010 sig_type=std_logic lab=m}
+T {RXA rhigh, DC level of p} 2340 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2700 820 0 0 {name=RXB w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2700 790 0 1 {name=l1011 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2700 850 0 1 {name=l1012 sig_type=std_logic lab=m}
+T {RXB matches RXA} 2740 800 0 0 0.2 0.2 {}

@@ -25,9 +25,9 @@ T {outn} -75 54 0 0 0.15 0.15 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=sref dir=inout}
 L 7 -100 80 -80 80 {}
 T {sref} -75 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=vgain dir=inout}
+B 5 -102.5 97.5 -97.5 102.5 {name=ictl dir=inout}
 L 7 -100 100 -80 100 {}
-T {vgain} -75 94 0 0 0.15 0.15 {}
+T {ictl} -75 94 0 0 0.15 0.15 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=ib dir=inout}
 L 7 -100 120 -80 120 {}
 T {ib} -75 114 0 0 0.15 0.15 {}

@@ -35,6 +35,17 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **Buffer density and bleeder shift.** A buffer of 200 um at 1.3 mA gave 1.3% more bandwidth than 220 um but left the sinks 90 mV over the tone at ss_cold. More bleeder-shift current (MS 11 um) lowered the minimum gain 0.4 to 0.7 dB, raised the light for 500 mVpp and took HD3 at ss_cold to -30.8 dBc.
 - **Follower current.** More follower current moved the chain's upper corner by less than 0.2%, so the follower is unchanged.
 
+## Gain control
+
+- **Control port left open.** The first cut named the gain devices' gate node g inside the VGA cells while the cell's port was ictl, so nothing joined them. The controller's outputs sat at vdd and every pin voltage gave the minimum gain. The gate node is now the port itself.
+- **Replica diode off its square law.** The plan took MV's conductance as 16 sqrt(2 K Ictl) with a diode of 1/16 of MV's width. At 40 uA that diode sits in weak to moderate inversion and MV reached about a third of the planned conductance, which would have cost about 3.6 dB a stage at maximum gain. Sizes now come from a sweep of stage gain against a forced Ictl on the whole chain: with MD at 1/160 of MV (1.5 um) and MV at 240 um, stage 1 gains 2.0, 4.1, 9.6, 12.9 and 14.9 dB at 0, 0.1, 1, 4 and 25 uA at tt.
+- **Series resistor under the replica diode.** 2.6 kOhm between MD and the source midpoint spread the law but lifted the gate by Ictl times its value, to 0.98 V at 25 uA at ss_cold, which left 0.1 V for the controller's output at 1.08 V. It was removed.
+- **Control current linear in the pin.** The first controller, a degenerated pair whose current follows the pin linearly, still left about 1 uA in both stages at a pin of 0 V, and the chain gave 72.3 dBOhm there at tt. MV's conductance is proportional to Ictl while it is in weak inversion, so a stage moves from 2 to 9 dB within the first 1 uA. Each stage now takes its current from an undegenerated pair in weak inversion, whose current is exponential in the pin below its threshold, and the pin is divided by 3 first.
+- **Floor at 85 C.** The exponential tail of stage 2's pair and the mirrors' off-state leakage put 0.38 uA into stage 2 at a pin of 0 V at ss_hot (61.7 dBOhm against 58). A fixed 1 uA dead zone brought it to 57.99 dBOhm but made each stage turn on in a 7 to 8 dB step. Stage 2's floor now comes from a copy of its pair with the pin side at vss, one and a half times of which is taken from the mirror input, and a 0.4 uA sink on each output takes the leakage. With 60 nA sinks the minimum gain at ff, 85 C, 1.08 V with high resistors was 59.86 dBOhm; with 0.4 uA it is 54.80 (single-bench ac at that crossing).
+- **Body effect under the bootstrap.** Holding the gate on the source midpoint m left HD2 at -29.6 dBc at mid gain in the review's stage deck (0.2 Vpp input, tt), because MV's threshold rises about 0.09 V a volt of m. A 0.1 pF capacitor from the gate to stage 1's input, which moves twice as far as m, adds the missing share. With it the chain gives HD2 -40.4 dBc for 590 uApp and -53.9 dBc for 206 uApp at tt, and -34.3 and -42.8 dBc for 1096 and 331 uApp at ff_cold (hd3 bench at gain 0.1 and 0.28, tones sized in the dark, first-cut tone fragment).
+- **Upper corner between the gain extremes.** With the bootstrap alone the chain reached 0.958 GHz at tt and 0.884 GHz at ss_hot between the extremes. A stage at mid Ictl has neither the source zero that lifts the minimum gain nor the over-neutralization that lifts the maximum. A larger source capacitor (60 fF) lifted stage 2's mid gain 5% but peaked the minimum gain 0.95 dB at ss_hot. The kept fix is a source capacitance that joins as MV turns on: 0.6 pF from each source to a node of its own, and a switch between the two nodes with its gate on MV's gate. A 120 um switch gave 0.959 GHz at ss_hot with 0.94 dB of peaking at ss_cold, 24 um plates 0.968 GHz with 1.00 dB, a 60 um switch 0.92 GHz. The 90 um switch gives 0.944 GHz and 0.79 dB (band bench at ss_hot and ss_cold).
+- **Maximum gain.** The gate can now rise only to about vdd - 0.15 V at 1.08 V, against vdd when it sat on the pin, so the maximum gain fell about 0.9 dB (80.8 against 81.6 dBOhm at tt). MV at 240 um recovers part of it.
+
 ## Offset transconductor and common-mode servo
 
 - **Servo OTA could not reach the tail gate.** A PMOS-input OTA sensing 0.24 V cannot drive its output above its own tail node (about 0.64 V), while the PMOS tail gate needs vdd - 0.55 V. The servo now drives an NMOS device whose drain current a PMOS mirror scales 1:27 into the tail, with an RC on the tail gate.
