@@ -1,6 +1,6 @@
 # MALIFT build: netlists from the xschem leaf cells, tests and sign-off
 
-CELLS := tia_pair follower ref_filter vga_stage vga_stage2 out_buffer offset_gm error_amp bias
+CELLS := tia_pair follower ref_filter vga_stage vga_stage2 gain_ctrl out_buffer offset_gm error_amp bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -17,7 +17,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv layout model picture datasheet test pytest signoff pending clean
+.PHONY: all netlists venv layout model picture datasheet levels gain_step test pytest signoff pending clean
 
 all: netlists venv layout model
 
@@ -64,6 +64,31 @@ doc/tia_pair_layout.png: build/gds/tia_pair.gds layout/picture.py
 # from the sign-off runs in build/signoff; writes doc/datasheet.md and doc/datasheet/*.png
 datasheet:
 	$(PYTHON) doc/datasheet.py
+
+# HD3 and SNDR against input level, from hd3_level at every corner and input, into doc/levels.md.
+# A run that fails is recorded in the document, so signoff's exit status is not passed on.
+levels: LEVEL_CORNERS = tt,ss_hot,ss_cold,ff_cold
+levels: LEVEL_INPUTS = 80e-6,126e-6,200e-6,317e-6,500e-6,630e-6
+levels: netlists venv layout model
+	-signoff sim signoff/malift.toml hd3_level -j 2 --out build/levels --corner $(LEVEL_CORNERS) \
+	  --at ipp=$(LEVEL_INPUTS) > build/levels.log 2>&1
+	$(PYTHON) doc/levels.py --runs build/levels --corners $(LEVEL_CORNERS) --inputs $(LEVEL_INPUTS)
+
+# Pin current and settling after a gain pin step to vdd/2, both steps at each corner, into doc/gain_step.md.
+# The bench joins a copy of signoff/malift.toml, and each corner's log begins with its command. A run that
+# fails is recorded in the document, so signoff's exit status is not passed on.
+gain_step: STEP_CORNERS = tt ss_cold
+gain_step: STEP_RUNS = build/signoff/gain_step
+gain_step: netlists venv layout model
+	@mkdir -p $(STEP_RUNS)
+	@{ cat signoff/malift.toml; printf '\n[[bench]]\nname = "gain_step"\ndeck = "benches/gain_step.sp"\npost = "$(PYTHON) -m measure.gain_step"\n'; } \
+	  > $(STEP_RUNS)/malift.toml
+	@for corner in $(STEP_CORNERS); do \
+	  command="signoff sim $(STEP_RUNS)/malift.toml gain_step -j 2 --corner $$corner --at gain=0,1 --out $(STEP_RUNS)/$$corner"; \
+	  echo "$$command"; \
+	  { echo "$$command"; $$command; } > $(STEP_RUNS)/$$corner.log 2>&1; \
+	done; true
+	$(PYTHON) doc/gain_step.py --runs $(STEP_RUNS) --corners "$(STEP_CORNERS)"
 
 test: pytest signoff pending
 

@@ -1,12 +1,16 @@
+import math
+
 import numpy as np
 
-from .common import MeasureError, add_node_arguments, node_pair
+from . import noise
+from .common import MeasureError, add_node_arguments, check_sweep, node_pair
 from .rawfile import read_vectors, real_vector
 
 FILE = "hd3.raw"
 VECTORS = ("time", "v(outp)", "v(outn)")
 POINTS_PER_PERIOD = 256
 COARSEST_STEP = 1.0 / 16.0  # of a period
+SWINGS = ("swing_fund_mv", "swing_pp_mv")
 
 
 def add_arguments(parser):
@@ -14,7 +18,24 @@ def add_arguments(parser):
                         help="tone frequency (default 200e6)")
     parser.add_argument("--periods", type=int, default=8,
                         help="whole periods at the end of the record to analyse (default 8)")
+    parser.add_argument("--window", metavar="LOW,HIGH",
+                        help="swing window in mVpp; unless the smaller swing lies in it, only the swings are printed")
+    parser.add_argument("--sndr-band", metavar="FMIN,FMAX",
+                        help="print sndr_db too: the harmonics up to FMAX against the tone, with the output "
+                             "noise of noise.raw from FMIN to FMAX")
     add_node_arguments(parser, "the names read LABEL_hd3_dbc, LABEL_hd2_dbc and LABEL_vpp_mv")
+
+
+def number_pair(text, option):
+    """Two increasing positive finite numbers from "A,B"."""
+    parts = text.split(",")
+    try:
+        low, high = (float(part) for part in parts)
+    except ValueError:
+        raise MeasureError(f"{option} wants two numbers A,B, not {text!r}") from None
+    if not (math.isfinite(low) and math.isfinite(high) and 0.0 < low < high):
+        raise MeasureError(f"{option} wants two finite numbers with 0 < A < B, not {text!r}")
+    return low, high
 
 
 def coherent_spectrum(time, vout, f0, periods, name=FILE):
@@ -71,7 +92,7 @@ def figures(time, vout, f0, periods):
     if second <= 0.0 or third <= 0.0:
         raise MeasureError(f"{FILE}: a harmonic is exactly zero, so its level is undecided")
 
-    # SWING
+    # SWINGS
     inside = (time > start) & (time < stop)
     edges = np.interp([start, stop], time, vout)
     swing = np.concatenate((vout[inside], edges))
@@ -79,17 +100,54 @@ def figures(time, vout, f0, periods):
     return {
         "hd3_dbc": 20.0 * np.log10(third / fundamental),
         "hd2_dbc": 20.0 * np.log10(second / fundamental),
-        "vout_pp_mv": (np.max(swing) - np.min(swing)) * 1e3,
+        "swing_fund_mv": 2.0 * fundamental * 1e3,
+        "swing_pp_mv": (np.max(swing) - np.min(swing)) * 1e3,
     }
 
 
+def in_window(result, window):
+    """True when the smaller of the two swings lies within window (mVpp, ends included)."""
+    least = min(result[name] for name in SWINGS)
+    return window[0] <= least <= window[1]
+
+
+def read_noise_rms(directory, band):
+    vectors = read_vectors(directory, noise.FILE, noise.VECTORS)
+    frequency = real_vector(vectors, "frequency", noise.FILE)
+    density = real_vector(vectors, "onoise_spectrum", noise.FILE)
+    check_sweep(frequency, noise.FILE)
+    if np.any(density < 0.0):
+        raise MeasureError(f"{noise.FILE}: onoise_spectrum is negative")
+    return noise.integrated_rms(frequency, density, *band)
+
+
+def sndr_db(directory, time, vout, f0, periods, band):
+    # model.sndr imports this module, so it is imported here and not at the top
+    from model import sndr
+
+    noise_rms = read_noise_rms(directory, band)
+    signal, distortion = sndr.tone_powers(time, vout, f0, periods, band[1])
+    return sndr.sndr_db(signal, distortion, noise_rms)
+
+
 def run(args):
+    window = number_pair(args.window, "--window") if args.window is not None else None
+    band = number_pair(args.sndr_band, "--sndr-band") if args.sndr_band is not None else None
+    if args.label is not None and (window or band):
+        raise MeasureError("--window and --sndr-band judge the chain output, not a labelled pair")
+
     positive, negative = node_pair(args.nodes)
     vectors = read_vectors(args.dir, FILE, ("time", positive, negative))
     time = real_vector(vectors, "time", FILE)
     vout = real_vector(vectors, positive, FILE) - real_vector(vectors, negative, FILE)
     result = figures(time, vout, args.f0, args.periods)
-    if args.label is None:
-        return result
-    return {f"{args.label}_hd3_dbc": result["hd3_dbc"], f"{args.label}_hd2_dbc": result["hd2_dbc"],
-            f"{args.label}_vpp_mv": result["vout_pp_mv"]}
+    if args.label is not None:
+        return {f"{args.label}_hd3_dbc": result["hd3_dbc"], f"{args.label}_hd2_dbc": result["hd2_dbc"],
+                f"{args.label}_vpp_mv": result["swing_pp_mv"]}
+
+    # a tone off its swing has no distortion figure at that swing
+    if window is not None and not in_window(result, window):
+        return {name: result[name] for name in SWINGS}
+    if band is not None:
+        result["sndr_db"] = sndr_db(args.dir, time, vout, args.f0, args.periods, band)
+    return result

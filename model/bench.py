@@ -53,7 +53,8 @@ def run_deck(directory, name, text):
     for line in text.splitlines():
         low = line.strip().lower()
         dropped = low.startswith("warning") and "ignored" in low
-        if low.startswith("error") or dropped or "simulation interrupted" in low or "unsettled operating point" in low:
+        failed = "unsettled operating point" in low or "no hd3 figure is printed" in low
+        if low.startswith("error") or dropped or "simulation interrupted" in low or failed:
             raise BenchError(f"{deck.name}: {line.strip()} (see {log.name})")
     return text
 
@@ -124,9 +125,15 @@ def chain_noise(directory, gain):
             real_vector(vectors, "inoise_spectrum", name), zt_frequency, zt, directory)
 
 
-# each tone deck writes its photocurrent's peak-to-peak value to tone.ipp
-def tone_lines(swing):
-    return f"  set tone_swing = {swing:.6g}\n  .include {BENCHES / 'tone.inc'}\n"
+# The shared fragment sizes the tone for swing, runs the transient and writes the photocurrent's
+# peak-to-peak value to tone.ipp; the record is written only when the swing was reached.
+def tone_lines(swing, step, stop, start, periods, name, model=False):
+    return "".join((
+        "  set tone_model\n" if model else "",
+        f"  set tone_swing = {swing:.6g}\n  set tone_step = {step:.6g}\n  set tone_stop = {stop:.6g}\n",
+        f"  set tone_start = {start:.6g}\n  set tone_periods = {periods}\n  .include {BENCHES / 'tone.inc'}\n",
+        f"  if $tone_state = 1\n    write {name}.raw v(outp) v(outn)\n  end\n",
+    ))
 
 
 def chain_hd3(directory, gain):
@@ -137,8 +144,7 @@ def chain_hd3(directory, gain):
     run_deck(directory, name,
              f"MALIFT model bench: whole chain, 200 MHz tone at gain {gain}\n" + chain_header(gain)
              + "\n.control\nset num_threads=1\n" + settled_op() + "if settled = 1\n"
-             + tone_lines(SWING) + settled_op() + "end\n"
-             + f"if settled = 1\n  tran 20p {stop:.6g} 9n\n  write {name}.raw v(outp) v(outn)\nend\n.endc\n.end\n")
+             + tone_lines(SWING, 20e-12, stop, 9e-9, CHAIN_PERIODS, name) + "end\n.endc\n.end\n")
     return read_tone(directory, name, CHAIN_PERIODS)
 
 
@@ -148,7 +154,7 @@ def read_tone(directory, name, periods):
     vout = real_vector(vectors, "v(outp)", name) - real_vector(vectors, "v(outn)", name)
     figures = hd3.figures(time, vout, TONE, periods)
     ipp = read_number(directory / "tone.ipp")
-    return {"hd3_dbc": figures["hd3_dbc"], "vout_pp": figures["vout_pp_mv"] * 1e-3, "ipp": ipp,
+    return {"hd3_dbc": figures["hd3_dbc"], "vout_pp": figures["swing_pp_mv"] * 1e-3, "ipp": ipp,
             "time": time, "vout": vout}
 
 
@@ -264,15 +270,17 @@ def model_tone(directory, card, name, pin, ipp=None, swing=SWING, with_noise=Fal
     Noiseless transient (Verilog-A noise is silent in a transient), then .noise if asked."""
     stop = 40e-9 + MODEL_PERIODS / TONE
     (directory / "tone.ipp").unlink(missing_ok=True)
-    tone = (f"  let ipp = {ipp:.9g}\n  let idk = @ipd[dc]\n  let iavg = idk + ipp/2\n  let iamp = ipp/2\n"
-            f"  echo \"$&ipp\" > tone.ipp\n  alter @ipd[dc] = iavg\n  alter @ipd[sin] = [ $&iavg $&iamp {TONE} ]\n"
-            if ipp is not None else tone_lines(swing))
+    if ipp is None:
+        tone = tone_lines(swing, 5e-12, stop, 30e-9, MODEL_PERIODS, name, model=True)
+    else:
+        tone = (f"let ipp = {ipp:.9g}\nlet idk = @ipd[dc]\nlet iavg = idk + ipp/2\nlet iamp = ipp/2\n"
+                f"echo \"$&ipp\" > tone.ipp\nalter @ipd[dc] = iavg\nalter @ipd[sin] = [ $&iavg $&iamp {TONE} ]\n"
+                f"tran 5p {stop:.6g} 30n\nwrite {name}.raw v(outp) v(outn)\n")
     noise_lines = (f"noise v(outp,outn) ipd dec 40 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1\nsetplot noise1\n"
                    f"write {name}_noise.raw onoise_spectrum\n" if with_noise else "")
     run_deck(directory, name, f"MALIFT model bench: the model, 200 MHz tone\n" + model_header(1, card)
              + f"\n.control\nset num_threads=1\nalter vgain_src dc = {pin:.6g}\n" + noise_lines
-             + (tone if ipp is not None else "op\n" + tone)
-             + f"tran 5p {stop:.6g} 30n\nwrite {name}.raw v(outp) v(outn)\n.endc\n.end\n")
+             + tone + ".endc\n.end\n")
     result = read_tone(directory, name, MODEL_PERIODS)
     if with_noise:
         vectors = read_vectors(directory, f"{name}_noise.raw", ("frequency", "onoise_spectrum"))

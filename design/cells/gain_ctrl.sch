@@ -15,13 +15,13 @@ T {PIN DIVIDER AND THRESHOLDS} -400 -720 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} -300 -600 0 0 {name=RA1 w=0.5e-6 l=360e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -630 0 1 {name=l1001 sig_type=std_logic lab=vgain}
 C {lab_pin.sym} -300 -570 0 1 {name=l1002 sig_type=std_logic lab=a}
-T {RA1 rhigh, about 600 kOhm
+T {RA1 rhigh, about 1.2 MOhm at tt
 With RA2, a = vgain/3 and the pin
-draws vgain/900 kOhm} -260 -620 0 0 0.2 0.2 {}
+draws vgain/1.8 MOhm (2.4 at ss_cold)} -260 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -300 -450 0 0 {name=RA2 w=0.5e-6 l=180e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -480 0 1 {name=l1003 sig_type=std_logic lab=a}
 C {lab_pin.sym} -300 -420 0 1 {name=l1004 sig_type=std_logic lab=vss}
-T {RA2 rhigh, about 300 kOhm} -260 -470 0 0 0.2 0.2 {}
+T {RA2 rhigh, about 0.6 MOhm} -260 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 200 -650 0 0 {name=RT1 w=0.5e-6 l=50.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -680 0 1 {name=l1005 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 -620 0 1 {name=l1006 sig_type=std_logic lab=t1}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 200 -440 0 1 {name=l1009 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 200 -380 0 1 {name=l1010 sig_type=std_logic lab=vss}
 T {t1 = 0.28 vdd and t2 = 0.18 vdd, so stage 1's current
 is half its full value at a pin of 0.85 vdd and stage 2's
-at 0.55 vdd. About 4 uA through the ladder} 300 -560 0 0 0.2 0.2 {}
+at 0.55 vdd. About 5 uA through the ladder} 300 -560 0 0 0.2 0.2 {}
 T {BIAS} 700 -720 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MPB l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -630 0 1 {name=l1011 sig_type=std_logic lab=vdd}
@@ -56,12 +56,12 @@ C {lab_pin.sym} 1220 -400 0 1 {name=l1022 sig_type=std_logic lab=vss}
 T {MNZ diode for the
 dead-zone sinks} 1260 -420 0 0 0.2 0.2 {}
 T {STAGE 1 CONTROL} -400 -220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -100 0 0 {name=MT1 l=1u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -100 0 0 {name=MT1 l=1u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -130 0 1 {name=l1023 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -320 -100 0 0 {name=l1024 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -280 -70 0 1 {name=l1025 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} -280 -100 0 1 {name=l1026 sig_type=std_logic lab=vdd}
-T {MT1 0.8 x MPB, 40 uA,
+T {MT1 0.6 x MPB, 30 uA,
 the full Ictl} -240 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 100 0 0 {name=MA1 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 70 0 1 {name=l1027 sig_type=std_logic lab=tail1}
@@ -111,12 +111,12 @@ C {lab_pin.sym} 1320 -100 0 1 {name=l1054 sig_type=std_logic lab=vdd}
 T {MPO1 weak inversion for
 0.15 V of Vsd at 1.08 V} 1360 -120 0 0 0.2 0.2 {}
 T {STAGE 2 CONTROL} -400 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 600 0 0 {name=MT2 l=1u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 600 0 0 {name=MT2 l=1u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 570 0 1 {name=l1055 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -320 600 0 0 {name=l1056 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -280 630 0 1 {name=l1057 sig_type=std_logic lab=tail2}
 C {lab_pin.sym} -280 600 0 1 {name=l1058 sig_type=std_logic lab=vdd}
-T {MT2 0.8 x MPB, 40 uA,
+T {MT2 0.6 x MPB, 30 uA,
 the full Ictl} -240 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 800 0 0 {name=MA2 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 770 0 1 {name=l1059 sig_type=std_logic lab=tail2}
@@ -169,7 +169,7 @@ T {STAGE 2 FLOOR} -400 1180 0 0 0.25 0.25 {}
 T {A copy of stage 2's pair with its pin side at vss carries the current that the pair
 leaks at a pin of 0 V. One and a half times that is taken from d2, so Ictl2 starts from
 nil at the pin's low end at every temperature and still rises exponentially above it} -400 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 1400 0 0 {name=MTR l=1u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 1400 0 0 {name=MTR l=1u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 1370 0 1 {name=l1087 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -320 1400 0 0 {name=l1088 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -280 1430 0 1 {name=l1089 sig_type=std_logic lab=tailr}

@@ -57,15 +57,18 @@ C {lab_pin.sym} 100 -330 0 1 {name=l15 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 100 -270 0 1 {name=l16 sig_type=std_logic lab=cm}
 T {RC2 rhigh 0.5e-6/7.5e-6
 matches RC1} 140 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=MF l=0.5u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=MF l=0.5u w=150u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 -300 0 0 {name=l70 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 520 -270 0 1 {name=l71 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 520 -300 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {MF 100u/0.5u ng=10
-about 20 uA, just under threshold. L = 0.5 um
-has a lower threshold than 0.13 um, which leaves
-the bleeders 0.1 to 0.15 V over Vdsat} 560 -320 0 0 0.2 0.2 {}
+T {MF 150u/0.5u ng=15
+about 20 uA, under threshold. L = 0.5 um has a lower
+threshold than 0.13 um. The bleeders' room is Vth(MB)
+less Vgs(MF), so MF is wide: at 100 um the bleeders
+reached triode on the tone at ff_cold (HD3 -28.7 dBc
+at 500 mVpp), at 200 um the minimum gain at ss_hot
+rose to 58.1 dBOhm} 560 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MS l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=l17 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 880 -300 0 0 {name=l18 sig_type=std_logic lab=ib}
@@ -255,11 +258,11 @@ m carries half of inp, and MV's threshold
 rises about 0.09 V a volt of m by body effect,
 so g gets a little more than m} 2340 460 0 0 0.2 0.2 {}
 T {GAIN-TRACKING SOURCE CAPACITANCE} 1000 700 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 820 0 0 {name=CXA model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 820 0 0 {name=CXA model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 790 0 1 {name=l1001 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1100 850 0 1 {name=l1002 sig_type=std_logic lab=p}
-T {CXA cap_cmim 20e-6x20e-6, 0.6 pF} 1140 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 820 0 0 {name=CXB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {CXA cap_cmim 17e-6x17e-6, 0.43 pF} 1140 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 820 0 0 {name=CXB model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 790 0 1 {name=l1003 sig_type=std_logic lab=sref}
 C {lab_pin.sym} 1500 850 0 1 {name=l1004 sig_type=std_logic lab=q}
 T {CXB matches CXA} 1540 800 0 0 0.2 0.2 {}
@@ -268,7 +271,7 @@ C {lab_pin.sym} 1920 790 0 1 {name=l1005 sig_type=std_logic lab=p}
 C {lab_pin.sym} 1880 820 0 0 {name=l1006 sig_type=std_logic lab=ictl}
 C {lab_pin.sym} 1920 850 0 1 {name=l1007 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1920 820 0 1 {name=l1008 sig_type=std_logic lab=vss}
-T {MSW 120u/0.13u, gate with MV's, so CXA and
+T {MSW 90u/0.13u, gate with MV's, so CXA and
 CXB join the sources as MV turns on.
 Their zero then keeps pace with the
 degeneration between the gain extremes} 1960 800 0 0 0.2 0.2 {}

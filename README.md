@@ -11,14 +11,17 @@ The input stage is a transconductance-peaking TIA after "Linear Analog Front-End
              |         | tia_ref +----------+   +------------+         |   1   |-->|   2   |-->| (NMOS) |
   0.4 pF --->| replica |-------->| follower |-->| ref_filter |-------->|       |   |       |   +--------+
   (dummy)    +---------+         +----------+   +------------+         +-------+   +-------+       |
-                ^    ^                                                    ^ vgain     ^ vgain      |
+                ^    ^                                                    ^ ictl1     ^ ictl2      |
                 |    |       +-----------+  ctrl  +-----------+                                    |
                 +----+-------| offset_gm |<-------| error_amp |<-----------------------------------+
                              |  (PMOS)   |        |  + C_int  |  senses outp, outn
                              |  cm servo |<-- replica VGA1 source level (sref)
                              +-----------+        +-----------+
+  vgain --> gain_ctrl: pin / 3 against two thresholds of vdd, control currents ictl1, ictl2
   ibias --> bias: mirrors for every block
 ```
+
+Each VGA stage is a resistor-loaded NMOS pair with an rppd source resistor, split in two, and a triode NMOS beside it. The triode device's gate is not on the pin. It is held at the pair's source midpoint plus the Vgs of a replica diode of the same length (the process-insensitive gain control of the dissertation's section 4.4), which a control current from the gain controller sets, and a capacitor bootstraps it to the midpoint at signal frequencies, so neither the threshold nor the signal moves the degeneration. The gain controller divides the pin by 3 and compares it with two taps of a ladder across vdd in weak-inversion pairs, so the law reads the pin as a fraction of vdd and each stage's control current grows exponentially below its threshold. Stage 2 takes its gain over the lower part of the pin range, stage 1 over the upper part.
 
 An error amplifier integrates the output offset on 20 pF and steers the tail of a PMOS pair between the two TIA inputs, which removes the average photocurrent. A slow common-mode servo sets that tail so that the replica side's VGA stage 1 source sits at 0.24 V, which holds the DC levels of the whole chain over light, corner and temperature.
 
@@ -27,7 +30,7 @@ An error amplifier integrates the output offset on 20 pF and steers the tail of 
 | Port | Direction | Description |
 |---|---|---|
 | iin | input | Photodiode anode; photocurrent flows into the pin |
-| vgain | analog input | Gain control through 10 kOhm: vdd for maximum gain, 0 V for minimum |
+| vgain | analog input | Gain control through 10 kOhm, read as a fraction of vdd: vdd for maximum gain, 0 V for minimum. Draws vgain/1.8 MOhm at tt |
 | ibias | input | 50 uA sourced into the pin |
 | outp, outn | output | Differential output into 200 fF |
 | vdd, vss | supply | 1.08 to 1.32 V, ground |

@@ -2,19 +2,11 @@
 
 MALIFT is a linear variable-gain transimpedance front end in IHP SG13G2 for the ADC of an optical receiver with electronic dispersion compensation. It turns the photodiode current into a differential voltage of up to 500 mVpp into a 200 fF ADC load, with a transimpedance that the analog pin vgain sets from about 55 dBOhm to about 82 dBOhm. Every stage is linear and the gain is set by source degeneration, so the intersymbol interference reaches the equalizer behind the ADC without compression.
 
-The input stage is a transconductance-peaking TIA after "Linear Analog Front-End Circuits for Fiber-Optic Communication Systems" (H.-M. Bae, University of Illinois, 2004), section 2.2, with an identical replica and a dummy input capacitance on the reference side. Two source-degenerated VGA stages and an NMOS output buffer follow. An offset loop integrates the output offset on 20 pF and steers a PMOS pair between the two TIA inputs, which removes the average photocurrent and the offset without a trim.
+The input stage is a transconductance-peaking TIA after "Linear Analog Front-End Circuits for Fiber-Optic Communication Systems" (H.-M. Bae, University of Illinois, 2004), section 2.2, with an identical replica and a dummy input capacitance on the reference side. Two source-degenerated VGA stages and an NMOS output buffer follow. The gain controller reads vgain as a fraction of vdd and sets the gain of each VGA stage through a control current. An offset loop integrates the output offset on 20 pF and steers a PMOS pair between the two TIA inputs, which removes the average photocurrent and the offset without a trim.
 
 ## Pins
 
-| Pin | Direction | Description |
-|---|---|---|
-| iin | input | Photodiode anode. The photocurrent flows into the pin, which sits at 0.51 to 0.59 V. |
-| vgain | analog input | Gain control, driven through 10 kOhm. vdd gives maximum gain and 0 V minimum gain. The pin draws no DC current. |
-| ibias | input | 50 uA sourced into the pin. |
-| outp, outn | output | Differential output into 200 fF. The common mode is 0.23 to 0.51 V over the corners. |
-| vdd, vss | supply | 1.08 to 1.32 V, ground. |
-
-The input level and output common mode are the operating points of the model bench at maximum gain, kept as vin and vcm in the model cards below.
+{{ pins }}
 
 ## Operating conditions
 
@@ -28,7 +20,9 @@ The input level and output common mode are the operating points of the model ben
 | Load | 200 fF differential |
 | Bias | 50 uA |
 
-The locked corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C, slow passives), ss_cold (ss, 1.08 V, -20 C, slow passives) and ff_cold (ff, 1.32 V, -20 C, fast passives). The crossings add slow transistors at 85 C and 1.08 V with typical and with fast passives, fast transistors at 85 C and 1.08 V with fast and with slow passives, and fast transistors at -20 C and 1.32 V with slow passives.
+### Corners
+
+{{ corners }}
 
 ## Block diagram
 
@@ -39,7 +33,11 @@ The locked corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C, slow passives
              |         | tia_ref +----------+   +------------+         |   1   |-->|   2   |-->| (NMOS) |
   0.4 pF --->| replica |-------->| follower |-->| ref_filter |-------->|       |   |       |   +--------+
   (dummy)    +---------+         +----------+   +------------+         +-------+   +-------+       |
-                ^    ^                                                    ^ vgain     ^ vgain      |
+                ^    ^                                              ictl1 ^     ictl2 ^            |
+                |    |                                        +-----------+-----------+-------+    |
+                |    |                             vgain ---->| gain_ctrl                     |    |
+                |    |                                        | pin / vdd, rhigh divider      |    |
+                |    |                                        +-------------------------------+    |
                 |    |       +-----------+  ctrl  +-----------+                                    |
                 +----+-------| offset_gm |<-------| error_amp |<-----------------------------------+
                              |  (PMOS)   |        |  + C_int  |  senses outp, outn
@@ -50,7 +48,7 @@ The locked corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C, slow passives
 
 ## Results at the locked corners
 
-The tables and curves below come from the closing sign-off runs of 2026-12-21, `make test` inside `bash .ci/run` on a clean clone with two cores. Every transistor figure comes from ngspice with the drawn and extracted TIA pair in the chain and every other block as a schematic with estimated wire loads. The model rows compare the Verilog-A model, fitted at each corner, with those runs.
+The tables and curves below come from the closing sign-off runs, `make test` inside `bash .ci/run` on a clean clone with two cores. The date of each run is that of its report. Every transistor figure comes from ngspice with the drawn and extracted TIA pair in the chain and every other block as a schematic with estimated wire loads. The model rows compare the Verilog-A model, fitted at each corner, with those runs.
 
 {{ table malift }}
 
@@ -68,9 +66,13 @@ The tables and curves below come from the closing sign-off runs of 2026-12-21, `
 
 {{ figure transimpedance }}
 
+The gain controller compares a third of vgain, taken by an rhigh divider, with thresholds divided down from vdd, so the gain follows vgain as a fraction of vdd. It sources a control current into the gate node of each VGA stage's triode gain device. A replica diode of that device and a 0.5 pF bootstrap capacitor hold the gate node on the stage's source midpoint, so the overdrive follows the control current rather than the threshold, and the signal does not modulate it. Stage 2 turns on over the lower part of the pin range, with half its control current at 0.55 vdd, and stage 1 over the upper part, with half at 0.85 vdd. A 90 um switch on the same gate joins 0.6 pF to each source as the gain device turns on, which holds the band between the gain extremes.
+
 {{ figure gain_law }}
 
-The gain law is steepest between 0.6 and 0.8 V, about 100 dB/V at tt, so noise on vgain's source must be kept low there. Stage 2 turns on later than stage 1 because its source sits about 50 mV higher.
+{{ band tables }}
+
+{{ band text }}
 
 {{ figure bandwidth }}
 
@@ -84,11 +86,19 @@ The gain law is steepest between 0.6 and 0.8 V, about 100 dB/V at tt, so noise o
 
 {{ figure sndr }}
 
-SNDR is taken at 500 mVpp of output for each input level, with vgain set by the model's own gain law. The distortion comes from the model's noiseless 200 MHz transient, counting harmonics up to 1 GHz. ngspice's transient has no noise, so the noise term is an estimate from .noise, the model's output noise integrated from 10 kHz to 1 GHz.
+SNDR is taken at 500 mVpp of output for each input level in both sources. In the transistor runs of `make levels`, benches/hd3_level.sp searches vgain until the output lies from 500 to 505 mVpp at the lit, settled operating point. HD2 and HD3 come from the last 8 periods of a 50 ns transient, and the noise term from a .noise run at the same pin and light. In the model, vgain is set by the model's own gain law and the distortion comes from its noiseless 200 MHz transient. ngspice's transient has no noise, so the model's noise term is its output noise from .noise. Both count harmonics up to 1 GHz and integrate the noise from 10 kHz to 1 GHz.
+
+{{ levels table }}
 
 ## Output offset
 
 {{ figure offset }}
+
+## Gain pin step
+
+The gain moves at the rate at which the control current charges each gate node's 0.5 pF, so it is slowest where that current is small. The pin current below is read from an operating point in the dark. For the settling times the pin steps from 0 V or vdd to vdd/2 in 10 ns, and a 100 MHz probe tone in short bursts gives the transimpedance and the output level over 150 us. A settling time runs from the start of the edge to the last entry into the band around the final value.
+
+{{ gain_step }}
 
 ## Verilog-A model
 
