@@ -18,7 +18,8 @@ POST_FIGURES = ("hd3_dbc", "hd2_dbc", "swing_fund_mv", "swing_pp_mv", "sndr_db")
 DECK_FIGURES = ("pin_v", "tone_transients")
 SWINGS = ("swing_fund_mv", "swing_pp_mv")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-FOLDER = re.compile(r"^(?P<corner>.+)_ipp_(?P<ipp>[^_]+)$")
+# signoff names a run folder CORNER_NAME_VALUE_..., with every condition of the bench's rows
+LEVEL = re.compile(r"(?:^|_)ipp_([^_]+)(?:_|$)")
 # deck lines that void a run, in the order they are reported
 TROUBLE = ("unsettled operating point", "no hd3 figure is printed", "error", "simulation interrupted",
            "measure hd3:")
@@ -79,21 +80,22 @@ def same_level(a, b):
     return math.isclose(a, b, rel_tol=1e-6)
 
 
-def find_folders(runs):
-    """{(corner, input in uApp): run folder} from signoff's spec/hd3_level/CORNER_ipp_VALUE folders."""
+def find_folders(runs, corners):
+    """{(corner, input in uApp): run folder} from signoff's folders in spec/hd3_level."""
     base = runs / "spec" / BENCH
     if not base.is_dir():
         raise LevelsError(f"{base} is missing; run make levels")
     folders = {}
     for folder in sorted(base.iterdir()):
-        match = FOLDER.match(folder.name)
+        named = [corner for corner in corners if folder.name.startswith(corner + "_")]
+        match = LEVEL.search(folder.name[len(max(named, key=len)):]) if named else None
         if not folder.is_dir() or not match:
             continue
         try:
-            ipp = float(match.group("ipp"))
+            ipp = float(match.group(1))
         except ValueError:
             continue
-        folders[(match.group("corner"), ipp * 1e6)] = folder
+        folders[(max(named, key=len), ipp * 1e6)] = folder
     return folders
 
 
@@ -140,7 +142,7 @@ def judge(run, folder):
 
 
 def collect(runs, corners, inputs_uapp):
-    folders = find_folders(runs)
+    folders = find_folders(runs, corners)
     result = []
     for corner in corners:
         for level in inputs_uapp:

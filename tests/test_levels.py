@@ -12,8 +12,8 @@ INPUTS = "80e-6,630e-6"
 GOOD = {"hd3_dbc": -40.0, "hd2_dbc": -45.0, "swing_fund_mv": 503.1, "swing_pp_mv": 502.2, "sndr_db": 35.0}
 
 
-def write_run(runs, corner, ipp, post=None, deck="pin_v = 0.7\ntone_transients = 2\n"):
-    folder = runs / "spec" / "hd3_level" / f"{corner}_ipp_{ipp}"
+def write_run(runs, corner, ipp, post=None, deck="pin_v = 0.7\ntone_transients = 2\n", name="{corner}_ipp_{ipp}"):
+    folder = runs / "spec" / "hd3_level" / name.format(corner=corner, ipp=ipp)
     folder.mkdir(parents=True)
     (folder / "run.log").write_text("Circuit: MALIFT hd3_level\nop_vos_mv = 1.2\n" + deck)
     if post is not None:
@@ -86,6 +86,36 @@ def test_worst_in_either_order(tmp_path, first, second, worst_level):
     summary = next(line for line in text.splitlines() if line.startswith("| tt | 2 of 2"))
     assert f"| -31.00 at {worst_level} uApp |" in summary
     assert f"| 25.00 at {worst_level} uApp |" in summary
+
+
+# a row's conditions join the folder names, the photodiode capacitance before the level
+@pytest.mark.parametrize("name", ["{corner}_cpd_4e-13_ipp_{ipp}", "{corner}_ipp_{ipp}_cpd_4e-13"])
+def test_folders_with_more_conditions(tmp_path, name):
+    runs = tmp_path / "runs"
+    for corner in CORNERS.split(","):
+        write_run(runs, corner, "8e-05", post={**GOOD, "hd3_dbc": -41.0}, name=name)
+        write_run(runs, corner, "0.00063", post={**GOOD, "hd3_dbc": -33.0}, name=name)
+
+    code, text = generate(tmp_path, runs)
+
+    assert code == 0
+    assert "| -41.00 | -45.00 |" in table_row(text, "ff_cold", 80)
+    assert "| -33.00 | -45.00 |" in table_row(text, "tt", 630)
+    assert "| tt | 2 of 2 | -33.00 at 630 uApp |" in text
+
+
+def test_corner_named_inside_another(tmp_path):
+    # ss must not take the runs of ss_hot
+    runs = tmp_path / "runs"
+    write_run(runs, "ss_hot", "8e-05", post={**GOOD, "hd3_dbc": -41.0})
+    write_run(runs, "ss", "8e-05", post={**GOOD, "hd3_dbc": -37.0})
+    output = tmp_path / "levels.md"
+
+    code = levels.main(["--runs", str(runs), "--corners", "ss,ss_hot", "--inputs", "80e-6", "--output", str(output)])
+
+    assert code == 0
+    assert "| -37.00 |" in table_row(output.read_text(), "ss", 80)
+    assert "| -41.00 |" in table_row(output.read_text(), "ss_hot", 80)
 
 
 # MISSES AND FAILURES
