@@ -81,7 +81,7 @@ gain_step: STEP_CORNERS = tt ss_cold
 gain_step: STEP_RUNS = build/signoff/gain_step
 gain_step: netlists venv layout model
 	@mkdir -p $(STEP_RUNS)
-	@{ cat signoff/malift.toml; printf '\n[[bench]]\nname = "gain_step"\ndeck = "benches/gain_step.sp"\npost = "$(PYTHON) -m measure.gain_step"\n'; } \
+	@{ cat signoff/malift.toml; printf '\n[[bench]]\nname = "gain_step"\ndeck = "benches/gain_step.sp"\npost = "$(PYTHON) -m measure gain_step"\n'; } \
 	  > $(STEP_RUNS)/malift.toml
 	@for corner in $(STEP_CORNERS); do \
 	  command="signoff sim $(STEP_RUNS)/malift.toml gain_step -j 2 --corner $$corner --at gain=0,1 --out $(STEP_RUNS)/$$corner"; \

@@ -150,10 +150,87 @@ Figures in rows R1 to R16 come from the sign-off run ``signoff run signoff/malif
      - The slow OTA's NMOS output mirrors were made four times the area (equal 0.15 um fingers), the PMOS mirror kept at 9.6 um2 for the response at ff, 85 C.
      - output_offset: 20 samples at each locked corner and gain, dark and lit: 5.66 mV worst (ss_hot, gain 1, sample 13).
 
+Gain-control rework
+-------------------
+
+Rows R28 to R35 are the review cases of the landed chain that this round answers, worked on the landed main in a copy. The gain controller, the replica-referred triode gate and the new rows changed the architecture, so one fresh reviewer had only the specification and the changed plan, before any changed cell was drawn or simulated, and worked its cases on small decks of the kit (a stage deck of one VGA stage with ideal tails and loads, and single devices). Its findings are R46 to R49. Figures in these rows come from the closing runs of 2026-12-21 (``make test`` inside ``bash .ci/run`` on a clean clone, commit b601a7a, green in 17 min 39 s on the 8-core machine), from ``make levels`` and ``make gain_step`` of the same day (doc/levels.md and doc/gain_step.md), or from the single-bench command named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 30 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - R28
+     - The tone was sized from the small-signal transimpedance in the dark and reached 454.8 mVpp at ff_cold, minimum gain; at 497.5 mVpp HD3 was -29.89 dBc.
+     - high
+     - benches/tone.inc sizes the tone at the lit, settled point and iterates the transient until the smaller of twice the fundamental and the peak to peak lies from 500 to 505 mV; measure/hd3.py prints both swings (swing_fund_mv, swing_pp_mv) and HD2 beside HD3 and prints no HD3 outside that window (``--window 500,505``). The model bench's chain tones use the same fragment. At a true 500 mVpp HD3 at ff_cold, minimum gain, was -28.7 dBc with the bleeder level shift of the landed cell (MF 100 um); MF is now 150 um.
+     - hd3 row at a true 500 mVpp, closing run: worst -30.72 dBc at ff_cold, minimum gain (516.9 mV from the fundamental, 502.1 mV peak to peak); -35.82 / -40.27 dBc at tt, -34.16 / -39.53 at ss_hot, -32.59 / -38.31 at ss_cold (minimum / maximum gain), each in two or three transients. The hd3_level row and the model bench size their tones through the same fragment.
+   * - R29
+     - sf, -20 C, 1.08 V: HD3 -29.27 dBc at 441 mVpp, with the follower source and VGA1's tail near triode; the bleeders' room is Vth of the PMOS less Vgs of the NMOS level shift.
+     - high
+     - sf and fs at -20 C and 85 C with 1.08 V and typical passives are corners of ``signoff/crossings.toml``, with the row hd3_skewed. The wider level shift (MF 150 um) moves every bleeder about 30 mV further from triode. The shift still rests on a threshold difference; a replica-referred shift (a PMOS diode under the output average) was tried and collapsed the minimum gain to 30.6 dBOhm at ss_cold, because the bleeders then took the whole tail current, and was not kept.
+     - Closing crossings run, row hd3_skewed: -27.70 dBc at sf, -20 C, minimum gain (listed), -30.51 at sf, 85 C, -34.07 and -34.53 dBc at fs; at sf, -20 C the upper corner is 1.020 GHz at maximum gain and the peaking 0.54 dB. The row hd3_fast_cold_high_res gives -30.00 dBc (listed). The loops hold at every skewed corner (see Crossings).
+   * - R30
+     - VGA stage 1 is driven single-ended, so the source common mode carries half the input and modulated the triode device's gate-source voltage: HD2 -20.7 dBc for 630 uApp at ff_cold and -24.7 dBc at tt.
+     - high
+     - The triode device's gate is held at the source midpoint m (RS split in two) plus the Vgs of a replica diode MD of MV's length, set by a control current, and bootstrapped to m by 0.5 pF (CG). A 0.1 pF capacitor from the gate to stage 1's input adds the share that the body effect needs (R47).
+     - Row hd3_levels, closing run: worst -33.74 dBc (ss_cold, 630 uApp) at 630 and 200 uApp. ``make levels`` at six inputs and the four locked corners: HD3 -33.74 dBc worst, HD2 -29.78 dBc worst (ss_hot, 630 uApp, the only run over the -30 dBc target), transistor SNDR 28.39 dB at worst against the landed 20.2 dB at ff_cold.
+   * - R31
+     - The upper corner dipped to 0.847 GHz at tt between the gain extremes (0.908 at ss_hot, 0.911 at ss_cold, 0.936 at ff_cold).
+     - high
+     - Rows passband_high_pins and peaking_pins at 13 pin voltages and peaking_pins_1pf at five (bench band). A source capacitance that joins as the triode device turns on (0.43 pF from each source, joined through a 90 um switch whose gate is MV's) restores part of the band. Three recorded attempts in the design notes. The rows stand in ``signoff/pending`` where they miss.
+     - Closing run: passband_high_pins 0.941 GHz at ss_hot, 0.25 vdd, and 11 of 52 values under 1.0 GHz, all at ss_hot and ss_cold between 0.25 and 0.67 vdd and at tt and ff_cold near 0.5 vdd (0.997 GHz at tt); peaking_pins 1.016 dB at ss_cold, 0.33 vdd; peaking_pins_1pf 0.357 dB at worst. Listed.
+   * - R32
+     - Maximum gain spanned 77.43 to 84.84 dBOhm over corners and crossings; stage 2's source and the output common mode follow no reference.
+     - medium
+     - Not built. A beta-multiplier tail bias was studied on a single-device deck (one 2 um finger of the pair device at its own density, a rppd of RL's width): gm times RL spread 0.175 to 0.229 over seven corners and crossings against 0.167 to 0.230 with the fixed current, since the short-channel device does not follow the square law. The review's own beta multiplier held gm RL within 12.3 to 14.3 over nine combinations, with tails from 1.01 to 2.50 mA. The two studies disagree, and neither was carried into the chain. The held stage-2 source of the plan was shown by R48 to squeeze stage 1's bleeders at ss_cold. Listed as vga_gain_spread and held_levels.
+     - Closing runs: maximum gain 80.65 to 83.29 dBOhm at the locked corners and 76.67 (ff_hot) to 84.23 dBOhm (ff, -20 C, high resistors) at the crossings, 7.6 dB in all. Output common mode 0.23 to 0.50 V over the locked corners (model bench operating points). The hd3 bench shows stage 2's tails 28 to 88 mV into triode at ss_hot over the tone.
+   * - R33
+     - 27 dB of gain in about 0.3 V of the pin (up to 100 dB/V), and 8 dB between corners at a fixed fraction of vdd.
+     - medium
+     - The controller reads the pin as a fraction of vdd (pin divided by 3 in rhigh, thresholds from a ladder across vdd) and refers each triode gate to a replica of the triode device, so the threshold drops out (dissertation section 4.4). Each stage's control current comes from a weak-inversion pair and is exponential in the pin below its threshold; stage 2 takes the lower part of the range, stage 1 the upper. The law's slope and corner spread are design targets, not rows.
+     - Band bench of the closing run: steepest step 64 to 75 dB/V over the middle 80% of the pin range, and at most 10.0 dB between locked corners at one pin (0.42 vdd). ``make gain_step``: the pin draws 682 nA at vdd at tt (1.76 MOhm); after a step from 0 V to vdd/2 the transimpedance settles within 0.5 dB in 0.61 us at tt and 1.11 us at ss_cold, and the output level within 5 mV in 27.5 and 15.0 us, set by the offset loop.
+   * - R34
+     - margins.inc printed raw Vds against a fixed 0.11 V, so no device was ever flagged in triode.
+     - medium
+     - benches/margins.inc prints Vds less the kit model's own Vdsat (PSP vds and vdss, saved by margins_save.inc) over the tone for every current source and every device that must stay saturated, including the controller's outputs; the extracted TIA devices, which have no stable names, print Vds from the labelled nets. A probe left out of the save list fails the run.
+     - hd3 bench, closing run: at ff_cold, minimum gain, stage 1's signal-side tail is 50 mV and stage 2's bleeders 43 mV into triode on the tone; at maximum gain stage 1's controller output keeps 14 mV at ss_hot and 17 mV at ss_cold. These figures are printed, not judged.
+   * - R35
+     - C_int (20 pF), Cy, Ct, Cf, the servo's 15 pF and ref_filter's 10 pF were single cap_cmim instances above the kit's 8 pF cell.
+     - low
+     - Each is now two or three cells of at most 73 um on a side (C_int three of 66.4 um, the others two).
+     - Schematic read; the offset, dc_loop and cm_loop rows of the closing run hold (offset row 7.20 mV worst over 160 samples, dc_loop 88.8 deg, cm_loop 83.9 deg).
+   * - R46
+     - The plan sized the replica diode and the control current from the square law. At 40 uA a diode of 1/16 of MV's width sits in weak to moderate inversion and MV reached 7.2 to 8.4 mS against about 22 mS planned, about 3.6 dB a stage below the landed maximum gain.
+     - high
+     - MD at 1/160 of MV (1.5 um against 240 um) and up to about 30 uA of control current, sized from a whole-chain sweep of stage gain against a forced control current; the gate stops near vdd - 0.15 V at 1.08 V. The controller outputs' Vds less Vdsat is printed over the tone.
+     - Closing run: transimpedance_max_gain 80.65 dBOhm at ss_hot (81.32 landed), 80.88 at tt; stage 1's controller output keeps 14 mV over Vdsat at ss_hot at maximum gain (hd3 bench).
+   * - R47
+     - The bootstrap alone removes only about 9 dB of the HD2, because MV's threshold rises by body effect (about 0.09 V a volt of m): -29.6 dBc against -20.5 dBc landed at mid gain in the stage deck.
+     - medium
+     - 0.1 pF (CI) from the gate to stage 1's input, which moves twice as far as m, so the gate moves by about (1 + 0.09) m. The stage deck gave -46.6 dBc with it.
+     - ``make levels``: HD2 at 630 uApp -40.84 dBc at tt, -34.58 at ff_cold, -32.28 at ss_cold and -29.78 at ss_hot, against -24.7 dBc (tt) and -20.7 dBc (ff_cold) on the landed chain.
+   * - R48
+     - Holding stage 2's source at 0.24 V at ss_cold, 1.08 V puts stage 1's output common mode at 0.84 V and leaves stage 1's bleeders 0.107 V at the tone's peak, where every bleeder size tried loses 22 to 25% of its current.
+     - medium
+     - The held stage-2 source was not built (held_levels in ``signoff/pending``); the budget of stage 1's bleeders and stage 2's tails must be split before a hold level is chosen.
+     - Not run on the chain; the headroom figures of the closing run's hd3 bench give the present margins (the hd3 bench gives stage 1's bleeders 11 to 131 mV over Vdsat on the tone at ss_cold and ss_hot).
+   * - R49
+     - At the bottom of its range MD is in weak inversion and MV's conductance is proportional to the control current, so 1 uA left at a pin of 0 V adds 1.3 dB to a stage's minimum gain and 3 uA adds 3.1 dB; a pair that leaks microamps at 85 C takes it straight off the 58 dBOhm margin.
+     - low
+     - Stage 2's pair has a copy with its pin side at vss, one and a half times whose current is taken from the mirror input, and a 0.4 uA sink on each controller output takes the mirrors' leakage. The minimum gain at ff, 85 C, 1.08 V with high resistors went from 59.86 dBOhm with 60 nA sinks to 54.80 dBOhm.
+     - Closing runs: minimum gain 57.62 dBOhm at ss_hot and 56.72 at ss_cold; at the crossings 55.99 dBOhm at worst (ss, 85 C, typical resistors) and 55.12 at ff, 85 C, 1.08 V with high resistors.
+
+The reviewer also found sound: the stage at zero control current equals the landed minimum, the corner spread of a stage at a fixed control current (8.4 to 9.7 dB over nine MOS corners at 13 uA, against 2.8 to 13.2 dB at a fixed pin on the landed stage), DC body-effect tracking of MD and MV, MD's headroom, the common-mode split of the control current, the minimum-gain HD3 and the gate node's single pole. It did not test the start-up or stability of the held-level loops or of a constant-gm bias, which were not built.
+
 Crossings
 ---------
 
-The crossings of the specification's ranges were run once with each block's shortest bench, outside CI, on the integrated chain with the drawn TIA: ac, hd3 and offset through ``signoff/crossings.toml``, and tia_stab, dc_loop and cm_loop through a scratch copy of it with those benches added (``signoff sim ... --corner C``). Rows that missed there are kept in ``signoff/crossings.toml`` and listed while unmet.
+The crossings of the specification's ranges were run once with each block's shortest bench, outside CI, on the final cells of this round with the drawn TIA: ac, hd3 and offset through ``signoff/crossings.toml`` (its closing run, and ``signoff sim`` for the corners where no row runs hd3 or offset), and tia_stab, dc_loop and cm_loop through a scratch copy of it with those benches added (``signoff sim ... --corner C``). Rows that missed there are kept in ``signoff/crossings.toml`` and listed while unmet.
 
 .. list-table::
    :header-rows: 1
@@ -162,19 +239,27 @@ The crossings of the specification's ranges were run once with each block's shor
    * - Crossing
      - Figures
    * - ss_hot_typ_res (ss, 85 C, 1.08 V, typical passives)
-     - 55.68 / 79.78 dBOhm, upper corner 1.110 / 1.008 GHz, peaking 0.14 dB at most; tia_stab 79.6 deg, dc_loop 87.2 deg, cm_loop 91.1 deg at least; hd3 -34.54 / -40.68 dBc.
+     - 55.99 / 79.06 dBOhm, upper corner 1.189 / **0.965 GHz** (listed), peaking 0.11 dB at most; hd3 -34.50 / -40.49 dBc; offset 1.49 mV; tia_stab 79.3, dc_loop 87.7, cm_loop 91.0 deg at least.
    * - ss_hot_low_res (ss, 85 C, 1.08 V, low passives)
-     - 54.01 / 77.90 dBOhm, upper corner 1.104 / **0.934 GHz** (listed), peaking 0.21 dB at most; tia_stab 80.0, dc_loop 85.5, cm_loop 98.5 deg at least; hd3 -33.16 / -41.38 dBc.
+     - 54.18 / 77.13 dBOhm, upper corner 1.219 / **0.896 GHz** (listed), peaking 0.17 dB at most; hd3 -33.48 / -41.28 dBc; offset 1.99 mV; tia_stab 79.7, dc_loop 86.6, cm_loop 98.4 deg at least.
    * - ff_hot (ff, 85 C, 1.08 V, low passives)
-     - 52.33 / 77.43 dBOhm, upper corner 1.191 / 1.020 GHz, peaking 0.26 dB at most, offset 3.5 mV at the light for 500 mVpp; tia_stab 83.9, dc_loop 88.5, cm_loop 95.5 deg at least; hd3 -33.74 / -40.23 dBc.
+     - 52.28 / 76.67 dBOhm, upper corner 1.329 / **0.979 GHz** (listed), peaking 0.23 dB at most; hd3 -33.24 / -40.87 dBc; offset 3.74 mV, 3.51 mV at the light for 500 mVpp (row); tia_stab 83.7, dc_loop 88.5, cm_loop 95.5 deg at least.
    * - ff_hot_high_res (ff, 85 C, 1.08 V, high passives)
-     - 55.03 / 80.84 dBOhm, upper corner 1.208 / 1.163 GHz, peaking 1.00 dB at minimum gain (0.4 pF); tia_stab 84.4, dc_loop 85.5, cm_loop 102.9 deg at least; hd3 -34.21 / -38.51 dBc.
+     - 55.12 / 80.16 dBOhm, upper corner 1.289 / 1.121 GHz, **peaking 1.28 dB** at minimum gain (listed); hd3 -33.47 / -39.24 dBc; offset 2.97 mV; tia_stab 84.1, dc_loop 85.8, cm_loop 103.0 deg at least.
    * - ff_cold_high_res (ff, -20 C, 1.32 V, high passives)
-     - 55.36 / 84.84 dBOhm, upper corner 1.540 / 1.274 GHz, **peaking 1.42 / 1.17 dB** (listed), HD3 -31.24 / -36.65 dBc; tia_stab 82.0, dc_loop 87.2, cm_loop 84.2 deg at least.
+     - 55.41 / 84.23 dBOhm, upper corner 1.680 / 1.234 GHz, **peaking 1.84 / 1.07 dB** (listed), **hd3 -30.00** / -36.23 dBc (listed); offset 2.06 mV; tia_stab 81.7, dc_loop 87.2, cm_loop 84.3 deg at least.
+   * - sf_cold (sf, -20 C, 1.08 V, typical passives)
+     - 53.73 / 80.55 dBOhm, upper corner 1.567 / 1.020 GHz, peaking 0.54 dB at most; **hd3 -27.70** / -34.26 dBc (listed); offset 2.13 mV; tia_stab 79.0, dc_loop 90.0, cm_loop 85.1 deg at least.
+   * - sf_hot (sf, 85 C, 1.08 V, typical passives)
+     - 53.13 / 77.86 dBOhm, upper corner 1.368 / 1.030 GHz, peaking 0.62 dB at most; hd3 -30.51 / -37.35 dBc; offset 2.84 mV; tia_stab 82.2, dc_loop 92.5, cm_loop 93.2 deg at least.
+   * - fs_cold (fs, -20 C, 1.08 V, typical passives)
+     - 55.62 / 81.50 dBOhm, upper corner 1.296 / **0.974 GHz** (listed), peaking 0.07 dB at most; hd3 -34.07 / -43.68 dBc; offset 1.08 mV; tia_stab 79.4, dc_loop 88.7, cm_loop 83.9 deg at least.
+   * - fs_hot (fs, 85 C, 1.08 V, typical passives)
+     - 55.47 / 78.88 dBOhm, upper corner 1.164 / **0.999 GHz** (listed), peaking 0.12 dB at most; hd3 -34.53 / -43.82 dBc; offset 1.46 mV; tia_stab 81.9, dc_loop 90.3, cm_loop 90.1 deg at least.
    * - ss_cold (locked)
      - see the closing run of ``signoff/malift.toml``.
 
-Figures are given at minimum / maximum gain with 0.4 pF; stability at 0.4 pF and 1 pF, dark and lit for tia_stab.
+Figures are given at minimum / maximum gain with 0.4 pF, the HD3 tones at 500 to 505 mVpp, the offset as the larger of the dark and lit figures over both gains; stability at 0.4 pF and 1 pF, dark and lit for tia_stab. The hd3 and offset figures at ss_hot_typ_res, ss_hot_low_res, ff_hot and ff_hot_high_res come from ``signoff sim`` on the same cells, since no row runs them there.
 
 Model
 -----
@@ -189,20 +274,20 @@ The Verilog-A model is fitted at each locked corner by the model bench, from who
      - Finding
      - Run, and what it showed
    * - M1
-     - The upper corner dips between the gain extremes, where the triode devices are part on and the source networks' peaking no longer matches the stage gain. The passband rows hold at the extremes only, as the specification states them; the dip is given in the datasheet.
-     - Upper corner at the worst pin voltage: 0.845 GHz at tt (0.70 V), 0.908 GHz at ss_hot (0.63 V), 0.911 GHz at ss_cold (0.72 V), 0.935 GHz at ff_cold (0.88 V). Peaking stays at 0.58 dB or less at every pin voltage.
+     - The upper corner dipped between the gain extremes, where the triode devices are part on and the source networks' peaking no longer matches the stage gain. The rows passband_high_pins and peaking_pins now hold the band at 13 pin voltages (R31); the gain-tracking source capacitance raised the dip but did not remove it.
+     - Closing run, band bench: 0.997 GHz at tt (0.5 vdd), 0.941 GHz at ss_hot (0.25 vdd), 0.969 GHz at ss_cold (0.5 vdd) and 0.997 GHz at ff_cold (0.58 vdd), against 0.845, 0.908, 0.911 and 0.935 GHz on the landed chain.
    * - M2
-     - The two VGA stages turn on at different pin voltages, stage 2 later, because its source sits about 50 mV higher. The gain law is steepest between 0.6 and 0.8 V, about 100 dB/V at tt, so the gain pin's source must be quiet there.
-     - Closing run: fitted thresholds of stage 1 and stage 2 0.75 / 0.96 V at tt, 0.61 / 0.73 V at ss_hot, 0.66 / 0.78 V at ss_cold and 0.66 / 0.89 V at ff_cold; the law fits within 0.06 dB at every corner (law_max_error_db).
+     - The two VGA stages turn on at pin fractions that the gain controller sets, stage 2 first (half its control current at 0.55 vdd) and stage 1 last (0.85 vdd), no longer at thresholds set by their source levels; the 50 mV between the stages' sources of the landed chain no longer enters the law. The model's law, two soft turn-ons with fitted thresholds, fits the new law less closely, and its fitted thresholds carry no physical meaning.
+     - Closing run (b601a7a), model bench: the law fits the 13 chain values within 0.33, 0.36, 0.40 and 0.26 dB at tt, ss_hot, ss_cold and ff_cold (zt_error_max_db); model_agreement 0.27, 0.28, 0.31 and 0.18 dB.
    * - M3
      - The input-referred noise has a flicker corner of 17 to 25 MHz, so flicker noise is 12 to 20% of the noise power integrated from 10 kHz to 1 GHz. Its source among the blocks was not traced.
      - Closing run, noise fit: 9.5 pA/sqrt(Hz) white with a 24.8 MHz flicker corner at tt, 8.4 to 10.1 pA/sqrt(Hz) and 17 to 25 MHz over the corners. The model's integrated input noise is within 6% of the transistors' at every corner (irn_model_ua against irn_chain_ua, 0.339 against 0.358 uA at ff_cold).
    * - M4
-     - SNDR at 500 mVpp is set by noise at the least input (80 uApp, maximum gain) and by distortion at the largest (630 uApp). It is 34.3 dB at worst, 12.7 dB over the stretch figure.
-     - Closing run, row sndr: 34.26 dB at ss_cold, 630 uApp; 35.58 dB at tt, 80 uApp.
+     - The model's SNDR stays near 35 dB at every input level, while the transistors' falls to 28.4 dB at 630 uApp at ss_hot, where HD2 dominates at mid gain. The model holds odd cubics only, fitted at the gain extremes, so its SNDR figure is an upper bound until the model gains an even-order term.
+     - Closing run, row sndr: 34.98 dB at worst (ss_hot, 80 uApp), 35.63 dB at tt. ``make levels`` on the transistors: 28.39 dB at ss_hot, 630 uApp, 33.61 dB at worst at ff_cold.
    * - M5
-     - The model's midband transimpedance at maximum gain agrees with the transistors' within 0.07 dB at every corner, and its upper corner at maximum gain within 0.6%.
-     - Closing run, row model_agreement, and f_high_model_ghz against f_high_chain_ghz.
+     - The model's midband transimpedance at maximum gain agrees with the transistors' within 0.31 dB at every corner, and its upper corner at maximum gain within 0.7%. The agreement is the fit's own residual at the vdd point, which a model figure held out of the fit would judge better.
+     - Closing run, row model_agreement (0.18 to 0.31 dB), and f_high_model_ghz against f_high_chain_ghz (1.049 against 1.056 GHz at tt).
    * - M6
-     - The output common mode moves with the corner, from 0.23 V at ss_cold to 0.51 V at ff_cold, since the output buffer follows the VGA outputs, which sit a fixed drop below vdd, through an NMOS gate-source voltage, so the level follows both vdd and the NMOS threshold. The ADC's input must accept that range; the datasheet gives it.
-     - Closing run, the model bench's operating point at maximum gain (vcm of fit.json): 0.371 V at tt, 0.240 V at ss_hot, 0.231 V at ss_cold, 0.510 V at ff_cold.
+     - The output common mode moves with the corner, from 0.23 V at ss_cold to 0.50 V at ff_cold, since the output buffer follows the VGA outputs, which sit a fixed drop below vdd, through an NMOS gate-source voltage. The output common-mode loop that would hold it is not built (held_levels); the datasheet gives the range that the ADC sees.
+     - Closing run, the model bench's operating point at maximum gain (vcm): 0.364 V at tt, 0.233 V at ss_hot, 0.226 V at ss_cold, 0.504 V at ff_cold.

@@ -7,6 +7,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from runlog import read_figures, trouble
+
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "gain_step.md"
 LIMITS = ROOT / "signoff" / "malift.limits.toml"
@@ -16,7 +18,6 @@ STEPS = ((0.0, "0 to vdd/2"), (1.0, "vdd to vdd/2"))
 PIN_FIGURES = ("pin_current_0pct_ua", "pin_current_50pct_ua", "pin_current_100pct_ua")
 STEP_FIGURES = ("zt_start_dbohm", "zt_final_dbohm", "zt_settle_us", "level_start_mv", "level_final_mv",
                 "level_excursion_mv", "level_settle_us", "record_us")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FOLDER = re.compile(r"^(?P<corner>.+)_gain_(?P<gain>[^_]+)$")
 # lines that void a run, in the order they are reported
 TROUBLE = ("measure gain_step:", "unsettled operating point", "transient starts away", "error",
@@ -39,33 +40,6 @@ class Run:
 
 
 # INPUTS
-def read_figures(path, names):
-    """The last value printed under each of names in a log, and all of its lines."""
-    figures = {}
-    if not path.is_file():
-        return figures, []
-    lines = path.read_text(errors="replace").splitlines()
-    for line in lines:
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                continue
-            if math.isfinite(value):
-                figures[match.group(1)] = value
-    return figures, lines
-
-
-def trouble(lines):
-    for word in TROUBLE:
-        for line in lines:
-            low = line.strip().lower()
-            if low.startswith(word) or (word != "error" and word in low):
-                return " ".join(line.split())
-    return None
-
-
 def find_folder(runs, corner, start):
     base = runs / corner / "spec" / BENCH
     if not base.is_dir():
@@ -96,7 +70,7 @@ def judge(run, folder):
         run.settled = True
         run.status = "settled"
         return run
-    reason = trouble(post_lines) or trouble(deck_lines)
+    reason = trouble(post_lines, TROUBLE) or trouble(deck_lines, TROUBLE)
     if reason is None:
         reason = "no run log" if not deck_lines else "figures missing"
     run.status = f"failed: {reason}"

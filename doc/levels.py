@@ -5,6 +5,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from runlog import read_figures, trouble
+
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "levels.md"
 BENCH = "hd3_level"
@@ -17,7 +19,6 @@ WINDOW = (500.0, 505.0)  # mVpp
 POST_FIGURES = ("hd3_dbc", "hd2_dbc", "swing_fund_mv", "swing_pp_mv", "sndr_db")
 DECK_FIGURES = ("pin_v", "tone_transients")
 SWINGS = ("swing_fund_mv", "swing_pp_mv")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 # signoff names a run folder CORNER_NAME_VALUE_..., with every condition of the bench's rows
 LEVEL = re.compile(r"(?:^|_)ipp_([^_]+)(?:_|$)")
 # deck lines that void a run, in the order they are reported
@@ -47,33 +48,6 @@ def number_list(text, option):
     if not values or not all(math.isfinite(value) and value > 0.0 for value in values):
         raise LevelsError(f"{option} wants positive finite numbers, not {text!r}")
     return values
-
-
-def read_figures(path, names):
-    """The last value printed under each of names in a log, and every other line kept for reasons."""
-    figures = {}
-    if not path.is_file():
-        return figures, []
-    lines = path.read_text(errors="replace").splitlines()
-    for line in lines:
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                continue
-            if math.isfinite(value):
-                figures[match.group(1)] = value
-    return figures, lines
-
-
-def trouble(lines):
-    for word in TROUBLE:
-        for line in lines:
-            low = line.strip().lower()
-            if low.startswith(word) or (word != "error" and word in low):
-                return " ".join(line.split())
-    return None
 
 
 def same_level(a, b):
@@ -134,7 +108,7 @@ def judge(run, folder):
             run.status = f"over: {least:.1f} mVpp at the minimum pin"
             return run
 
-    reason = trouble(deck_lines) or trouble(post_lines)
+    reason = trouble(deck_lines, TROUBLE) or trouble(post_lines, TROUBLE)
     if reason is None:
         reason = "no run log" if not deck_lines else "figures missing"
     run.status = f"failed: {reason}"

@@ -5,7 +5,7 @@ import warnings
 
 import numpy as np
 
-from . import ac, hd3, loop, noise, offset
+from . import ac, gain_step, hd3, loop, noise, offset
 from .common import MeasureError, format_figures
 
 KINDS = {
@@ -14,6 +14,7 @@ KINDS = {
     "noise": (noise, "integrated noise from noise.raw and ac.raw"),
     "offset": (offset, "output offset from offset.txt"),
     "loop": (loop, "loop gain by Tian's method from loop_v.raw and loop_i.raw"),
+    "gain_step": (gain_step, "settling after a gain pin step from gain_step.raw and gain_step.txt"),
 }
 
 

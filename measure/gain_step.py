@@ -1,13 +1,9 @@
-import argparse
 import math
-import os
-import sys
-import warnings
 from pathlib import Path
 
 import numpy as np
 
-from .common import MeasureError, format_figures
+from .common import MeasureError
 from .rawfile import read_vectors, real_vector
 
 RAW = "gain_step.raw"
@@ -213,38 +209,3 @@ def run(args):
     output = real_vector(vectors, "v(outp)", RAW) - real_vector(vectors, "v(outn)", RAW)
     probe = real_vector(vectors, "v(probe)", RAW)
     return figures(time, output, probe, schedule)
-
-
-# COMMAND LINE
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m measure.gain_step",
-        description="Print the settling of the transimpedance and of the output level "
-                    "after a gain pin step, from gain_step.raw and gain_step.txt.")
-    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
-    add_arguments(parser)
-    args = parser.parse_args(argv)
-    try:
-        if args.dir is None:
-            args.dir = os.environ.get("SIGNOFF_DIR")
-            if not args.dir:
-                raise MeasureError("SIGNOFF_DIR is not set and no --dir was given")
-        if not os.path.isdir(args.dir):
-            raise MeasureError(f"run folder {args.dir} does not exist")
-        with warnings.catch_warnings(), np.errstate(all="ignore"):
-            warnings.simplefilter("ignore")
-            lines = format_figures(run(args))
-    except MeasureError as error:
-        message = " ".join(str(error).split())
-        print(f"measure gain_step: {message}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        message = " ".join(str(error).split())
-        print(f"measure gain_step: internal error: {type(error).__name__}: {message}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

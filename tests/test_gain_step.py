@@ -5,6 +5,7 @@ import pytest
 
 from conftest import Result
 from measure import gain_step
+from measure.__main__ import main as measure_main
 from rawwriter import write_raw
 
 EDGE = 45e-9
@@ -14,7 +15,7 @@ PERIOD = 10e-9
 @pytest.fixture
 def measure_step(capsys):
     def run(directory):
-        code = gain_step.main(["--dir", str(directory)])
+        code = measure_main(["gain_step", "--dir", str(directory)])
         captured = capsys.readouterr()
         return Result(code, captured.out, captured.err)
 

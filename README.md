@@ -37,33 +37,40 @@ An error amplifier integrates the output offset on 20 pF and steers the tail of 
 
 ## Results
 
-The [datasheet](doc/datasheet.md) holds the full results by corner, the pins and operating conditions, the curves and the model's parameters at each corner. The short table below gives figures from the closing sign-off runs of 2026-12-21 (`make test` inside `bash .ci/run` on a clean clone, with two cores), worst over the corners tt, ss_hot, ss_cold and ff_cold, with the drawn and extracted TIA pair in the chain and every other cell as a schematic; the corner and condition of each worst figure are given. The model's rows compare the Verilog-A model, fitted at each corner, with those transistor runs. The last rows come from `signoff run signoff/crossings.toml`, which holds the crossings of the specification's ranges that no locked corner covers, also with the drawn TIA.
+The [datasheet](doc/datasheet.md) holds the full results by corner, the pins and operating conditions, the gain law against the pin, the curves and the model's parameters at each corner. The short table below gives figures from the closing sign-off runs of 2026-12-21 (`make test` inside `bash .ci/run` on a clean clone of b601a7a, on the 8-core machine, 17 min 39 s), worst over the corners tt, ss_hot, ss_cold and ff_cold, with the drawn and extracted TIA pair in the chain and every other cell as a schematic; the corner and condition of each worst figure are given. Every HD3 figure is taken with the output at 500 to 505 mVpp. The model's rows compare the Verilog-A model, fitted at each corner, with those transistor runs. The crossing rows come from `signoff run signoff/crossings.toml`, which holds the crossings of the specification's ranges that no locked corner covers, sf and fs among them, also with the drawn TIA.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Transimpedance, minimum gain | at most 58 dBOhm | 57.17 dBOhm | ss_hot (tt 54.67) | met |
-| Transimpedance, maximum gain | at least 76 dBOhm | 81.32 dBOhm | ss_hot (tt 81.60) | met |
-| Lower -3 dB corner | at most 200 kHz | 35.5 kHz | ff_cold, maximum gain | met |
-| Upper -3 dB corner, 0.4 pF | at least 1.0 GHz | 1.060 GHz | ss_cold, maximum gain | met |
-| Peaking over the whole response, 0.4 pF and 1 pF | at most 1 dB | 0.58 dB | ss_hot, maximum gain, 0.4 pF | met |
-| HD3, 200 MHz, 500 mVpp | at most -30 dBc | -32.2 dBc | ff_cold, minimum gain | met |
-| Input-referred noise to 1 GHz | at most 0.45 uA | 0.419 uA | ss_hot (tt 0.383) | met |
-| Output offset, 20 samples per corner and gain | at most 15 mV | 5.66 mV | ss_hot, maximum gain, sample 13 | met |
-| Power | at most 45 mW | 35.2 mW | tt | met |
-| Output swing, 80 uApp at 200 MHz, maximum gain | at least 400 mV | 830 mV at tt, 792 mV worst | ss_hot | met |
-| TIA loop phase margin, 0.4 pF and 1 pF | at least 45 deg | 76.0 deg | ss_cold, 0.4 pF | met |
+| Transimpedance, minimum gain | at most 58 dBOhm | 57.62 dBOhm | ss_hot (tt 54.61) | met |
+| Transimpedance, maximum gain | at least 76 dBOhm | 80.65 dBOhm | ss_hot (tt 80.88) | met |
+| Lower -3 dB corner | at most 200 kHz | 32.0 kHz | ff_cold, maximum gain | met |
+| Upper -3 dB corner, 0.4 pF, gain extremes | at least 1.0 GHz | 1.024 GHz | ss_cold, maximum gain | met |
+| Upper -3 dB corner, 0.4 pF, 13 pin voltages | at least 1.0 GHz | 0.941 GHz | ss_hot, 0.25 vdd | unmet, listed |
+| Peaking over the whole response, gain extremes, 0.4 pF and 1 pF | at most 1 dB | 0.65 dB | ss_cold, minimum gain, 0.4 pF | met |
+| Peaking, 13 pin voltages with 0.4 pF, 5 with 1 pF | at most 1 dB | 1.016 dB | ss_cold, 0.33 vdd, 0.4 pF | unmet, listed |
+| HD3, 200 MHz, 500 mVpp, gain extremes | at most -30 dBc | -30.72 dBc | ff_cold, minimum gain | met |
+| HD3, 500 mVpp, 630 and 200 uApp, pin found on the transistors | at most -30 dBc | -33.74 dBc | ss_cold, 630 uApp | met |
+| Input-referred noise to 1 GHz | at most 0.45 uA | 0.415 uA | ss_hot | met |
+| Output offset, 20 samples per corner and gain | at most 15 mV | 7.20 mV | ss_hot, maximum gain, sample 19 | met |
+| Power | at most 45 mW | 35.4 mW | tt | met |
+| Output swing, 80 uApp at 200 MHz, maximum gain | at least 400 mV | 788 mV at tt, 757 mV worst | ss_hot | met |
+| TIA loop phase margin, 0.4 pF and 1 pF | at least 45 deg | 75.7 deg | ss_cold, 0.4 pF | met |
 | Offset loop phase margin | at least 45 deg | 88.8 deg | ss_cold, minimum gain | met |
 | Common-mode servo phase margin | at least 45 deg | 83.9 deg | ff_cold, minimum gain | met |
-| Model against transistors, maximum gain | at most 0.5 dB | 0.067 dB | ss_hot (tt 0.012) | met |
-| SNDR at 500 mVpp, 80 to 630 uApp, from the model (stretch) | at least 21.6 dB | 34.3 dB | ss_cold, 630 uApp (tt 35.6) | met |
+| Model against transistors, maximum gain | at most 0.5 dB | 0.31 dB | ss_cold (tt 0.27) | met |
+| SNDR at 500 mVpp, 80 to 630 uApp, from the model (stretch) | at least 21.6 dB | 34.98 dB | ss_hot, 80 uApp | met |
+| SNDR at 500 mVpp, 80 to 630 uApp, on the transistors (`make levels`, no row) | 21.6 dB | 28.39 dB | ss_hot, 630 uApp | above |
 | Drawn TIA pair alone, upper corner, 0.4 pF, followers as loads | at least 2.3 GHz | 2.40 GHz | ss_hot | met; DRC clean, LVS match (`signoff/tia_pair.toml`) |
-| Crossings: transimpedance, minimum / maximum gain | at most 58 / at least 76 dBOhm | 55.68 / 77.43 | ss_hot_typ_res / ff_hot | met |
-| Crossings: upper -3 dB corner, 0.4 pF | at least 1.0 GHz | 0.934 GHz | ss, 85 C, 1.08 V, low resistors, maximum gain | unmet, listed |
-| Crossings: peaking, 0.4 pF and 1 pF | at most 1 dB | 1.42 dB | ff, -20 C, 1.32 V, high resistors, minimum gain | unmet, listed |
-| Crossings: HD3 at ff, -20 C, 1.32 V, high resistors | at most -30 dBc | -31.2 dBc | minimum gain | met |
+| Crossings: transimpedance, minimum / maximum gain | at most 58 / at least 76 dBOhm | 55.99 / 76.67 | ss_hot_typ_res / ff_hot | met |
+| Crossings: upper -3 dB corner, 0.4 pF | at least 1.0 GHz | 0.896 GHz | ss, 85 C, 1.08 V, low resistors, maximum gain | unmet, listed |
+| Crossings: peaking, 0.4 pF and 1 pF | at most 1 dB | 1.84 dB | ff, -20 C, 1.32 V, high resistors, minimum gain | unmet, listed |
+| Crossings: HD3 at ff, -20 C, 1.32 V, high resistors | at most -30 dBc | -30.00 dBc | minimum gain | unmet by 0.002 dB, listed |
+| Crossings: HD3 at sf and fs, 1.08 V | at most -30 dBc | -27.70 dBc | sf, -20 C, minimum gain | unmet, listed |
 | Crossings: offset at ff, 85 C, 1.08 V, dark and lit | at most 15 mV | 3.5 mV | minimum gain | met |
 
-signoff's own table calls these figures "on the schematic", because every cell but tia_pair is a schematic; the TIA in them is the extracted layout. The chain's run ends SIGNOFF PASS, with its planted fault caught (VGA stage 1's triode gain device with its gate on its own source, which the maximum-gain transimpedance row catches). The crossings' run ends SIGNOFF OPEN: everything that fails there is on the pending list, which `make test` prints. The drawn TIA pair's own run ends SIGNOFF PASS, with its two planted faults caught (a replica feedback resistor wired to the signal side, caught by LVS, and a peaking path with one inversion, caught by its row). Each open item and its reason is in `signoff/pending`. The design review table and the design notes, both in doc/, hold the runs behind each figure and the attempts on the unmet rows.
+The transistor SNDR row is printed by `make levels` (doc/levels.md) and judged by no row; the model's SNDR row is the specification's stretch row, and the model holds no even-order term, so it reads about 6 dB above the transistors at 630 uApp. The pin-step settling of `make gain_step` (doc/gain_step.md) is in the datasheet.
+
+signoff's own table calls these figures "on the schematic", because every cell but tia_pair is a schematic; the TIA in them is the extracted layout. The chain's run ends SIGNOFF OPEN: every row that fails there is on the pending list, and its planted fault is caught (VGA stage 1's triode gain device with its gate on the source midpoint instead of its control node, which the maximum-gain transimpedance row catches at 67.3 to 70.0 dBOhm over the four corners). The crossings' run ends SIGNOFF OPEN as well. The drawn TIA pair's own run ends SIGNOFF PASS, with its two planted faults caught (a replica feedback resistor wired to the signal side, caught by LVS, and a peaking path with one inversion, caught by its row). Each open item and its reason is in `signoff/pending`, which `make test` prints. The design review table and the design notes, both in doc/, hold the runs behind each figure and the attempts on the unmet rows.
 
 ![Drawn TIA pair](doc/tia_pair_layout.png)
 
@@ -85,7 +92,7 @@ Run the tests (pytest on the measurement code, then `signoff run` on every confi
 
     signoff sim signoff/malift.toml ac --corner tt
 
-After `make test`, `make datasheet` writes doc/datasheet.md and its plots in doc/datasheet/ from the sign-off runs in `build/signoff`, and `make picture` redraws the layout picture.
+Two longer sweeps stay out of CI and record their figures, failures too: `make levels` runs the HD3, HD2 and SNDR tones at six input levels from 80 to 630 uApp at every locked corner, with the pin found on the transistors, into doc/levels.md (about 21 minutes on two cores), and `make gain_step` runs the gain pin's current and its step response at tt and ss_cold into doc/gain_step.md (about 5 minutes). After `make test`, `make datasheet` writes doc/datasheet.md and its plots in doc/datasheet/ from the sign-off runs in `build/signoff` and those two notes, and `make picture` redraws the layout picture.
 
 ## Repository
 

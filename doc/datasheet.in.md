@@ -66,7 +66,7 @@ The tables and curves below come from the closing sign-off runs, `make test` ins
 
 {{ figure transimpedance }}
 
-The gain controller compares a third of vgain, taken by an rhigh divider, with thresholds divided down from vdd, so the gain follows vgain as a fraction of vdd. It sources a control current into the gate node of each VGA stage's triode gain device. A replica diode of that device and a 0.5 pF bootstrap capacitor hold the gate node on the stage's source midpoint, so the overdrive follows the control current rather than the threshold, and the signal does not modulate it. Stage 2 turns on over the lower part of the pin range, with half its control current at 0.55 vdd, and stage 1 over the upper part, with half at 0.85 vdd. A 90 um switch on the same gate joins 0.6 pF to each source as the gain device turns on, which holds the band between the gain extremes.
+The gain controller compares a third of vgain, taken by an rhigh divider, with thresholds divided down from vdd, so the gain follows vgain as a fraction of vdd. It sources a control current into the gate node of each VGA stage's triode gain device. A replica diode of that device and a 0.5 pF bootstrap capacitor hold the gate node on the stage's source midpoint, so the overdrive follows the control current rather than the threshold, and the signal does not modulate it. Stage 2 turns on over the lower part of the pin range, with half its control current at 0.55 vdd, and stage 1 over the upper part, with half at 0.85 vdd. A 90 um switch on the same gate joins 0.43 pF to each source as the gain device turns on, which holds the band between the gain extremes.
 
 {{ figure gain_law }}
 

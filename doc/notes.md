@@ -43,7 +43,12 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **Control current linear in the pin.** The first controller, a degenerated pair whose current follows the pin linearly, still left about 1 uA in both stages at a pin of 0 V, and the chain gave 72.3 dBOhm there at tt. MV's conductance is proportional to Ictl while it is in weak inversion, so a stage moves from 2 to 9 dB within the first 1 uA. Each stage now takes its current from an undegenerated pair in weak inversion, whose current is exponential in the pin below its threshold, and the pin is divided by 3 first.
 - **Floor at 85 C.** The exponential tail of stage 2's pair and the mirrors' off-state leakage put 0.38 uA into stage 2 at a pin of 0 V at ss_hot (61.7 dBOhm against 58). A fixed 1 uA dead zone brought it to 57.99 dBOhm but made each stage turn on in a 7 to 8 dB step. Stage 2's floor now comes from a copy of its pair with the pin side at vss, one and a half times of which is taken from the mirror input, and a 0.4 uA sink on each output takes the leakage. With 60 nA sinks the minimum gain at ff, 85 C, 1.08 V with high resistors was 59.86 dBOhm; with 0.4 uA it is 54.80 (single-bench ac at that crossing).
 - **Body effect under the bootstrap.** Holding the gate on the source midpoint m left HD2 at -29.6 dBc at mid gain in the review's stage deck (0.2 Vpp input, tt), because MV's threshold rises about 0.09 V a volt of m. A 0.1 pF capacitor from the gate to stage 1's input, which moves twice as far as m, adds the missing share. With it the chain gives HD2 -40.4 dBc for 590 uApp and -53.9 dBc for 206 uApp at tt, and -34.3 and -42.8 dBc for 1096 and 331 uApp at ff_cold (hd3 bench at gain 0.1 and 0.28, tones sized in the dark, first-cut tone fragment).
-- **Upper corner between the gain extremes.** With the bootstrap alone the chain reached 0.958 GHz at tt and 0.884 GHz at ss_hot between the extremes. A stage at mid Ictl has neither the source zero that lifts the minimum gain nor the over-neutralization that lifts the maximum. A larger source capacitor (60 fF) lifted stage 2's mid gain 5% but peaked the minimum gain 0.95 dB at ss_hot. The kept fix is a source capacitance that joins as MV turns on: 0.6 pF from each source to a node of its own, and a switch between the two nodes with its gate on MV's gate. A 120 um switch gave 0.959 GHz at ss_hot with 0.94 dB of peaking at ss_cold, 24 um plates 0.968 GHz with 1.00 dB, a 60 um switch 0.92 GHz. The 90 um switch gives 0.944 GHz and 0.79 dB (band bench at ss_hot and ss_cold).
+- **Upper corner between the gain extremes.** With the bootstrap alone the chain reached 0.958 GHz at tt and 0.884 GHz at ss_hot between the extremes. A stage at mid Ictl has neither the source zero that lifts the minimum gain nor the over-neutralization that lifts the maximum. A larger source capacitor (60 fF) lifted stage 2's mid gain 5% but peaked the minimum gain 0.95 dB at ss_hot. The kept fix is a source capacitance that joins as MV turns on: a capacitor from each source to a node of its own, and a switch between the two nodes with its gate on MV's gate. With 0.6 pF plates a 120 um switch gave 0.959 GHz at ss_hot with 0.94 dB of peaking at ss_cold, 24 um plates 0.968 GHz with 1.00 dB, a 60 um switch 0.92 GHz and a 90 um switch 0.944 GHz with 0.79 dB (band bench at ss_hot and ss_cold, with a 25 uA controller tail and 60 nA output sinks). With the final controller the 0.6 pF plates peaked ss_cold 1.06 dB and 0.43 pF plates 1.05 dB; the cells keep 0.43 pF and the 90 um switch.
+- **Peaking where stage 1 turns on.** Stage 1 at the edge of turn-on keeps most of its source boost, which the minimum gain needs, while stage 2 already runs at high gain. At ss_cold the chain then peaks about 1 dB near a pin of 0.33 vdd (2.2 dB in stage 1 alone at 0.71 GHz). Stage 1's threshold at 0.25 instead of 0.28 vdd kept every sampled pin under 0.73 dB but took the band between the extremes to 0.929 GHz at ss_hot, and at 0.267 vdd the peak was back (1.07 dB). Taking stage 1's gain first and stage 2's last also kept the peaking under 0.73 dB, with 0.914 GHz at ss_hot. A smaller tracking branch in stage 1 alone (12 um plates, 60 um switch) gave 0.98 dB and 0.931 GHz. The thresholds stay at 0.18 and 0.28 vdd, with stage 2 first (band bench at the four locked corners for each).
+- **Replica diode at 1 um.** MD at 1/240 of MV raised the maximum gain 0.4 dB and its band 1%, but the law then crossed states that peaked 1.4 dB at ss_cold. MD stays at 1.5 um.
+- **Control current of 40 uA.** A larger controller tail raised the band at maximum gain by 0.4% and made one mid pin at ss_cold fail its operating point. The tail gives about 30 uA.
+- **Bleeders in triode at a true 500 mVpp.** With the tone at 500 mVpp, HD3 at ff_cold and minimum gain was -28.7 dBc, with stage 2's bleeders 54 mV and stage 1's signal-side tail 55 mV into triode on the tone. The bleeders' room is the PMOS threshold less the Vgs of the NMOS level shift MF, so a wider MF gives more. MF at 200 um gave -32.1 dBc but lifted the minimum gain at ss_hot to 58.13 dBOhm, and at 150 um the figures are -30.7 dBc and 57.62 dBOhm (hd3 and ac at those corners). A PMOS diode as the level shift, which would have referred the room to the bleeders' own threshold, let the bleeders take the whole tail current at ss_cold and the minimum gain fell to 30.6 dBOhm.
+
 - **Maximum gain.** The gate can now rise only to about vdd - 0.15 V at 1.08 V, against vdd when it sat on the pin, so the maximum gain fell about 0.9 dB (80.8 against 81.6 dBOhm at tt). MV at 240 um recovers part of it.
 
 ## Offset transconductor and common-mode servo
@@ -101,9 +106,16 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **Maximum gain with slow transistors at 85 C and 1.08 V, now met.** 74.27 dBOhm when first run, 75.30 after the third VGA rework, 75.65 with the first-cut cells, and 77.90 dBOhm with low resistors (79.78 typical) once Rf was 1.4 times longer and the VGA's range was moved.
 - **Upper corner with slow transistors, 85 C, 1.08 V and low resistors (crossing, 1.0 GHz), unmet.** Attempt 1, the VGA rework of the second round (bleeder gates from a follower, narrower pair, longer RS): 0.80 to 0.833 GHz at maximum gain. Attempt 2, stage 2 as its own cell with a narrower pair and gate resistors partly of rsil: 0.899 GHz. Attempt 3, the TIA's peaking path resized for bandwidth and the error amplifier's gates taken off the outputs: 0.934 GHz in the closing run. The locked corners reach 1.060 GHz and the other crossings 1.008 GHz or more. The low resistors lower every stage's load and gain-bandwidth at the slow, hot corner, and the VGA's gain spread (7.4 dB at maximum gain) stops more neutralization, which would peak the cold corners first.
 - **Peaking with fast transistors, -20 C, 1.32 V and high resistors (crossing, 1 dB), unmet.** Attempt 1, the VGA's output level fixed (R17): the corner simulates at all, with 1.92 dB at minimum gain and 1.63 dB at maximum gain. Attempt 2, gate resistors partly of rsil so that the shunt peaking falls when cold: 1.36 and 1.14 dB. Attempt 3, a smaller source capacitor in stage 1 (30 fF to 18 fF and 14 fF, single-bench ac runs at that crossing): 1.42 to 1.32 and 1.27 dB at minimum gain and unchanged at maximum gain, for 2% of the minimum-gain upper corner at ss_hot, so it was not kept. The closing run gives 1.42 and 1.17 dB. This corner has the most stage gain (84.8 dBOhm), so the peaking that the slow, hot corners need for their upper corner is largest here. Both crossing misses come back to the gain spread, which a bias making gm times the load a resistor ratio would narrow; that is a new bias scheme and is listed for its own review.
+- **Upper corner with slow transistors, 85 C, 1.08 V and low resistors, after the gain-control rework.** The rework lowered it from 0.934 to 0.896 GHz (closing crossings run). The gate of the triode device now stops near vdd - 0.15 V instead of at vdd, and the chain lost about 0.7 dB of gain and 3% of band at maximum gain with it. The same cause takes ss with typical resistors (0.965 GHz), ff, 85 C with low resistors (0.979 GHz) and fs (0.974 and 0.999 GHz) under the limit.
+- **Peaking with fast transistors and high resistors, after the gain-control rework.** 1.84 dB at -20 C, 1.32 V and 1.28 dB at 85 C, 1.08 V, both at minimum gain (closing crossings run), against 1.42 and 1.00 dB before. The gain device's gate now follows the source midpoint, so its overlap capacitance, and the switch of the tracking capacitance, add to the source boost at minimum gain.
+- **Upper corner between the gain extremes (13 pin voltages, 1.0 GHz), unmet.** Attempt 1, the bootstrapped gain device alone: 0.884 GHz at ss_hot and 0.958 GHz at tt. Attempt 2, the gain-tracking source capacitance with a 120 um switch: 0.959 GHz at ss_hot, with 0.94 dB of peaking at ss_cold. Attempt 3, its size and the thresholds traded against the peaking (24 um plates, 60 and 90 um switches, stage 1's threshold at 0.25 and 0.267 vdd, the stage order swapped, a smaller branch in stage 1): 0.914 to 0.968 GHz at ss_hot, each either with peaking near 1 dB at ss_cold or with less band. The closing run gives 0.941 GHz at ss_hot, 0.25 vdd, and 0.969, 0.997 and 0.997 GHz at ss_cold, tt and ff_cold.
+- **Peaking between the gain extremes (13 pin voltages, 1 dB), unmet.** The attempts are those of the upper corner above, which trade the two rows against each other; the settings that kept every sampled pin under 0.73 dB (stage 1's threshold at 0.25 vdd, or stage 1 first) cost 2 to 4% of band between the extremes. The closing run gives 1.016 dB at ss_cold, 0.33 vdd.
+- **HD3 at sf, -20 C, 1.08 V, minimum gain, unmet.** -26.05 dBc at 500 mVpp with MF at 100 um, -28.74 dBc at 200 um, -27.70 dBc at 150 um (closing crossings run). A PMOS diode as the level shift failed (see the VGA notes).
 
 ## Testbenches
 
+- **Operating points with the gain controller.** Source stepping alone (the fixture's `noopiter gminsteps=-1`) failed in the closing CI run's first pass at ss_cold in tia_stab and in one tt mismatch sample of the offset bench, and the transient fallback left ctrl railed, so those runs gave no figure. Gmin stepping first, then source stepping (`noopiter` alone), reaches the settled point in both (ctrl 0.200 V and 0.204 V), at 7 to 12 s an operating point there.
+- **Tone sized in the dark.** The hd3 bench sized its tone from the transimpedance at 200 MHz in the dark, and the light then moved the chain, so the output reached 455 mVpp at ff_cold. The tone is now sized at the lit point and iterated on the transient until the smaller of twice the fundamental and the peak to peak is 500 to 505 mV, usually in two or three transients.
 - **Photodiode source injecting in loop-gain runs.** The fixture's photodiode carries AC 1, which corrupted Tian's two runs (loop gain near 0 dB). The loop decks zero it first.
 - **ngspice vectors live in their plot.** A value computed after `op` is gone after the next analysis, and `meas` does not take `v(a,b)`. Values that cross analyses are kept in `set` variables, and differences are formed with `let` first.
 - **Lit operating points not checked.** The offset, hd3 and func benches moved to the light with a second operating point (or the transient's own) that no settle check looked at. Each lit point is now an explicit `op` passed through the same check before any figure.
