@@ -125,4 +125,4 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **CI time with the model bench.** The model bench adds 13 ac sweeps, two noise runs and two tone transients of the whole chain at each corner. Every operating point of the chain benches took about 2.5 s, mostly in dynamic gmin stepping after plain Newton failed. Source stepping alone (`noopiter gminsteps=-1` in the fixture) reaches the same point, within 1e-8 V, in about 1.4 s on average over the four corners at both gains. The worst figure of every locked row is the previous closing run's, to the digits that the README gives. With the model bench, `.ci/run` on a clean clone took 24 min 4 s on two cores (taskset -c 0,1), against 29 min 17 s before this round without it.
 - **Gain law fit at tt.** The model bench's fit of the gain law took 110 s at tt, against under 1 s at the other corners, because some of its 18 starts wandered for up to 4000 evaluations. Each start now stops at 400 evaluations with tolerances of 1e-10, which takes 13 s and finds the same law (0.018 dB worst error). The clean-clone CI run before this change took 25 min 44 s on two cores.
 - **A deck line that ngspice cannot read.** ngspice drops such a line with a warning ("... is not a valid resistor instance line, ignored!") and runs the rest, and exits with 0. A test of the model bench's runner found that its decks would then pass. The runner now fails on any warning of a line ignored, as on an error line.
-- **CI time with the rows between the gain extremes.** The band rows add 18 ac runs a corner, hd3_levels a pin search with two to four transients and a .noise a run, and every hd3 tone now takes two or three transients. `bash .ci/run` on a clean clone took 17 min 39 s on the 8-core machine (b601a7a, and 17 min 37 s for a480e60 with the same figures); a machine with two cores will take about four times as long, past the 30-minute aim.
+- **CI time with the rows between the gain extremes.** The band rows add 18 ac runs a corner, hd3_levels a pin search with two to four transients and a .noise a run, and every hd3 tone now takes two or three transients. `bash .ci/run` on a clean clone took 17 min 39 s on the 8-core machine (b601a7a, and 17 min 37 s for a480e60 with the same figures); it was not run on two cores, where the previous round took about 2.5 times its 8-core time, which would pass the 30-minute aim.
