@@ -149,6 +149,16 @@ def read_pending(path):
     return listed
 
 
+def finite_number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{what} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{what} is not finite")
+    return value
+
+
 def read_csv(path, columns):
     """Numeric columns of a CSV file, each as an array."""
     with open(need_file(path), newline="") as handle:
@@ -161,14 +171,7 @@ def read_csv(path, columns):
             if len(fields) != len(header):
                 raise DatasheetError(f"{shown(path)} line {number}: {len(fields)} fields, header has {len(header)}")
             for column in columns:
-                text = fields[header.index(column)]
-                try:
-                    value = float(text)
-                except ValueError:
-                    raise DatasheetError(f"{shown(path)} line {number}: {column} {text!r} is not a number") from None
-                if not math.isfinite(value):
-                    raise DatasheetError(f"{shown(path)} line {number}: {column} is not finite")
-                table[column].append(value)
+                table[column].append(finite_number(fields[header.index(column)], f"{shown(path)} line {number}: {column}"))
     if not table[columns[0]]:
         raise DatasheetError(f"{shown(path)}: no data lines")
     return {column: np.array(values) for column, values in table.items()}
@@ -422,13 +425,7 @@ def cell_number(path, row, column):
     text = row[column]
     if not text:
         return None
-    try:
-        value = float(text)
-    except ValueError:
-        raise DatasheetError(f"{shown(path)}: {column} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise DatasheetError(f"{shown(path)}: {column} is not finite")
-    return value
+    return finite_number(text, f"{shown(path)}: {column}")
 
 
 PinCurrent = namedtuple("PinCurrent", "corner vdd at_zero at_half at_vdd")

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -111,3 +112,14 @@ def add_node_arguments(parser, about):
     parser.add_argument("--nodes", default="outp,outn",
                         help="the differential pair P,N to measure (default outp,outn)")
     parser.add_argument("--label", help=f"prefix for the figure names; with it, {about}")
+
+
+def read_plain_text(directory, name):
+    """The text of a file that a testbench wrote into its run folder; missing or binary fails."""
+    path = Path(directory) / name
+    if not path.is_file():
+        raise MeasureError(f"{name}: missing in {directory}")
+    try:
+        return path.read_text(encoding="ascii")
+    except UnicodeDecodeError:
+        raise MeasureError(f"{name}: not plain text") from None

@@ -1,9 +1,8 @@
 import math
-from pathlib import Path
 
 import numpy as np
 
-from .common import MeasureError
+from .common import MeasureError, read_plain_text
 from .rawfile import read_vectors, real_vector
 
 RAW = "gain_step.raw"
@@ -195,14 +194,7 @@ def figures(time, output, probe, schedule):
 
 
 def run(args):
-    path = Path(args.dir) / SCHEDULE
-    if not path.is_file():
-        raise MeasureError(f"{SCHEDULE}: missing in {args.dir}")
-    try:
-        text = path.read_text(encoding="ascii")
-    except UnicodeDecodeError:
-        raise MeasureError(f"{SCHEDULE}: not plain text") from None
-    schedule = parse_schedule(text)
+    schedule = parse_schedule(read_plain_text(args.dir, SCHEDULE))
 
     vectors = read_vectors(args.dir, RAW, VECTORS)
     time = real_vector(vectors, "time", RAW)

@@ -1,7 +1,6 @@
 import math
-from pathlib import Path
 
-from .common import MeasureError, worst
+from .common import MeasureError, read_plain_text, worst
 
 FILE = "offset.txt"
 STATES = ("dark", "light")
@@ -46,12 +45,5 @@ def figures(dark, light):
 
 
 def run(args):
-    path = Path(args.dir) / FILE
-    if not path.is_file():
-        raise MeasureError(f"{FILE}: missing in {args.dir}")
-    try:
-        text = path.read_text(encoding="ascii")
-    except UnicodeDecodeError:
-        raise MeasureError(f"{FILE}: not plain text") from None
-    values = parse(text)
+    values = parse(read_plain_text(args.dir, FILE))
     return figures(values["dark"], values["light"])

@@ -183,7 +183,7 @@ C {lab_pin.sym} 480 480 0 0 {name=l54 sig_type=std_logic lab=ictl}
 C {lab_pin.sym} 520 510 0 1 {name=l55 sig_type=std_logic lab=sref}
 C {lab_pin.sym} 520 480 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {MV 240u/0.13u ng=24
-about 20 Ohm at the full Ictl (25 to 30 uA).
+about 20 Ohm at the full Ictl (22 to 41 uA).
 Wider than at 160 um, since its gate now
 stops near vdd - 0.15 V at 1.08 V} 560 460 0 0 0.2 0.2 {}
 T {SPLIT TAILS AND BIAS} -400 640 0 0 0.25 0.25 {}
@@ -219,20 +219,18 @@ source follows its gate and drives ib through Cgd of MT1,
 which moves both tails alike. The common mode this puts on
 the outputs took 0.1 V of headroom from the bleeders of
 stage 2: HD3 -30.7 dBc at ff_cold without CB} 940 720 0 0 0.2 0.2 {}
-T {DC LEVELS (1.08 V at ss_cold and ss_hot, 1.2 V at tt, 1.32 V at ff_cold)
-outp, outn  0.75 to 0.77 V at ss_cold, 0.70 to 0.72 V at ss_hot, 0.85 to 0.86 V at tt, 0.98 to 1.02 V at ff_cold
-            and at ff, -20 C with high resistors (vdd less 0.30 to 0.38 V at every corner)
+T {DC LEVELS (1.08 V at ss_cold and ss_hot, 1.2 V at tt, 1.32 V at ff_cold; operating points of the closing run's ac decks, both gain extremes)
+outp, outn  0.75 V at ss_cold, 0.69 V at ss_hot, 0.85 V at tt, 1.01 V at ff_cold
 cm          equal to the output common mode (no DC current in RC1, RC2)
-pb          0.43 to 0.45 V at ss_cold, 0.46 to 0.48 V at ss_hot, 0.59 to 0.60 V at tt, 0.72 to 0.75 V at ff_cold
+pb          0.44 V at ss_cold, 0.47 V at ss_hot, 0.60 V at tt, 0.75 V at ff_cold
 gx1, gx2    equal to pb, and so are gy1, gy2
-sp, sref    0.23 to 0.28 V (held by the servo)
+sp, sref    0.23 to 0.26 V (held by the servo)
 inp, inn    follower and ref_filter levels
-ib          0.28 to 0.38 V
-ictl        m + 0.30 to 0.69 V, 0 to 30 uA from gain_ctrl (below m when Ictl is nil)
+ib          0.30 to 0.38 V
+ictl        m + 0.61 to 0.68 V at maximum gain, 22 to 35 uA from gain_ctrl; pulled below m when Ictl is nil
 m           sp and sref plus up to 6 mV (Ictl through RSA and RSB)
-Bleeder Vsd 0.30 to 0.38 V against a Vdsat of 0.19 to 0.24 V. MF 14 to 22 uA.
-Tails 1.3 to 2.1 mA.
-Stage current 2.6 to 3.1 mA at 1.08 V, 3.3 to 3.4 mA at tt, 3.5 to 4.2 mA at 1.32 V (tails, MR and MS).
+Bleeder Vsd 0.31 to 0.39 V. MF 14 to 22 uA.
+Tails 1.40 mA at ss_cold, 1.51 mA at ss_hot, 1.60 mA at tt, 1.73 mA at ff_cold.
 Output polarity: outp - outn follows inp - inn.} -900 920 0 0 0.3 0.3 {}
 T {SOURCE-REFERRED GAIN CONTROL} 1000 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 480 0 0 {name=MD l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

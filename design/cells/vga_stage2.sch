@@ -181,7 +181,7 @@ C {lab_pin.sym} 480 480 0 0 {name=l54 sig_type=std_logic lab=ictl}
 C {lab_pin.sym} 520 510 0 1 {name=l55 sig_type=std_logic lab=sref}
 C {lab_pin.sym} 520 480 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {MV 240u/0.13u ng=24
-about 20 Ohm at the full Ictl (25 to 30 uA).
+about 20 Ohm at the full Ictl (22 to 41 uA).
 Wider than at 160 um, since its gate now
 stops near vdd - 0.15 V at 1.08 V} 560 460 0 0 0.2 0.2 {}
 T {SPLIT TAILS AND BIAS} -400 640 0 0 0.25 0.25 {}
@@ -217,20 +217,19 @@ source follows its gate and drives ib through Cgd of MT1,
 which moves both tails alike. The common mode this puts on
 the outputs took 0.1 V of headroom from the bleeders of
 stage 2: HD3 -30.7 dBc at ff_cold without CB} 940 720 0 0 0.2 0.2 {}
-T {DC LEVELS (1.08 V at ss_cold and ss_hot, 1.2 V at tt, 1.32 V at ff_cold)
-outp, outn  0.77 V at ss_cold, 0.72 V at ss_hot, 0.85 V at tt, 0.99 V at ff_cold
+T {DC LEVELS (1.08 V at ss_cold and ss_hot, 1.2 V at tt, 1.32 V at ff_cold; operating points of the closing run's ac decks, both gain extremes)
+outp, outn  0.76 V at ss_cold, 0.71 V at ss_hot, 0.84 V at tt, 0.98 V at ff_cold
 cm          equal to the output common mode (no DC current in RC1, RC2)
-pb          0.45 V at ss_cold, 0.48 V at ss_hot, 0.59 V at tt, 0.72 V at ff_cold
+pb          0.45 V at ss_cold, 0.49 V at ss_hot, 0.60 V at tt, 0.73 V at ff_cold
 gx1, gx2    equal to pb, and so are gy1, gy2
-sp, sref    0.15 V at ss_cold, 0.14 V at ss_hot, 0.29 V at tt, 0.45 V at ff_cold
-inp, inn    stage 1 outputs, 0.75 V at ss_cold, 0.70 V at ss_hot, 0.86 V at tt, 1.02 V at ff_cold
+sp, sref    0.14 V at ss_cold, 0.13 V at ss_hot, 0.29 V at tt, 0.44 V at ff_cold (not held)
+inp, inn    stage 1 outputs
 ib          0.30 to 0.38 V
-ictl        m + 0.30 to 0.69 V, 0 to 30 uA from gain_ctrl (below m when Ictl is nil)
-m           sp and sref plus up to 6 mV (Ictl through RSA and RSB)
-Bleeder Vsd 0.30 to 0.36 V. MF 14 to 22 uA.
-Tails 1.27 mA at ss_cold, 1.35 mA at ss_hot, 1.67 mA at tt, 2.04 mA at ff_cold. At 1.08 V the
-tails sit near their Vdsat, and the narrower pair's larger Vgs leaves them 0.01 V lower than
-a 130 um pair: 63 mV least Vds over the tone at ss_cold, minimum gain.
+ictl        m + 0.64 to 0.69 V at maximum gain, 30 to 41 uA from gain_ctrl; pulled below m when Ictl is nil
+m           sp and sref plus up to 9 mV (Ictl through RSA and RSB)
+Bleeder Vsd 0.32 to 0.37 V. MF 14 to 22 uA.
+Tails 1.26 mA at ss_cold, 1.33 mA at ss_hot, 1.66 mA at tt, 2.03 mA at ff_cold. At 1.08 V the tails
+sit near their Vdsat; the hd3 bench prints their margin over the tone (28 to 88 mV into triode at ss_hot).
 Output polarity: outp - outn follows inp - inn.} -900 920 0 0 0.3 0.3 {}
 T {SOURCE-REFERRED GAIN CONTROL} 1000 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 480 0 0 {name=MD l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -116,6 +116,10 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 
 - **Operating points with the gain controller.** Source stepping alone (the fixture's `noopiter gminsteps=-1`) failed in the closing CI run's first pass at ss_cold in tia_stab and in one tt mismatch sample of the offset bench, and the transient fallback left ctrl railed, so those runs gave no figure. Gmin stepping first, then source stepping (`noopiter` alone), reaches the settled point in both (ctrl 0.200 V and 0.204 V), at 7 to 12 s an operating point there.
 - **Tone sized in the dark.** The hd3 bench sized its tone from the transimpedance at 200 MHz in the dark, and the light then moved the chain, so the output reached 455 mVpp at ff_cold. The tone is now sized at the lit point and iterated on the transient until the smaller of twice the fundamental and the peak to peak is 500 to 505 mV, usually in two or three transients.
+- **Pin search that stood still.** The first pin search of hd3_level interpolated between transients on one side of the target only and ran the same pin again and again at ff_cold, 80 uApp, so it gave no figure. The search now bisects on the small-signal gain until a transient stands on each side, then interpolates in dB, kept a tenth of the bracket from either end; it converges in four transients there.
+- **Saving one device probe.** Naming a `save @...` probe stops ngspice from saving every node, and a device probe left out of the save list reads back as its present value, a scalar, so a measure over it read 0. The tone decks save all as well, and margins.inc indexes every probe over the whole run, which fails on a scalar.
+- **Transient start away from the checked point.** In one exploratory gain-step run at ss_cold the transient solved its own starting point, source stepping failed, and the pseudo-transient settled on a railed offset loop that the op before it had not. The gain-step deck compares the transient's first point with the checked op and prints no figure when they differ.
+- **Level runs not found.** The hd3_levels row adds cpd to signoff's run-folder names (tt_cpd_4e-13_ipp_8e-05), and the first levels script looked for tt_ipp_8e-05, so `make levels` reported every run missing. The script reads the input level from any folder name that carries it.
 - **Photodiode source injecting in loop-gain runs.** The fixture's photodiode carries AC 1, which corrupted Tian's two runs (loop gain near 0 dB). The loop decks zero it first.
 - **ngspice vectors live in their plot.** A value computed after `op` is gone after the next analysis, and `meas` does not take `v(a,b)`. Values that cross analyses are kept in `set` variables, and differences are formed with `let` first.
 - **Lit operating points not checked.** The offset, hd3 and func benches moved to the light with a second operating point (or the transient's own) that no settle check looked at. Each lit point is now an explicit `op` passed through the same check before any figure.
