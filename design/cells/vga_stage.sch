@@ -166,17 +166,20 @@ C {lab_pin.sym} 800 250 0 1 {name=l48 sig_type=std_logic lab=outn}
 T {CN2 cap_cmim 7.45e-6x7.45e-6
 matches CN1} 840 200 0 0 0.2 0.2 {}
 T {DEGENERATION} -400 380 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -300 480 0 0 {name=RSA w=2e-6 l=3.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 480 0 0 {name=RSA w=2e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 450 0 1 {name=l1005 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -300 510 0 1 {name=l1006 sig_type=std_logic lab=m}
-C {sg13g2_pr/rppd.sym} -300 600 0 0 {name=RSB w=2e-6 l=3.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 600 0 0 {name=RSB w=2e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 570 0 1 {name=l1007 sig_type=std_logic lab=m}
 C {lab_pin.sym} -300 630 0 1 {name=l1008 sig_type=std_logic lab=sref}
-T {RSA, RSB rppd 2e-6/3.15e-6, in series
-about 850 Ohm, sets the minimum
-gain with the triode off. Longer
-raises HD3 at minimum gain, since
-every stage input then swings more} -260 460 0 0 0.2 0.2 {}
+T {RSA, RSB rppd 2e-6/3.5e-6, in series
+about 975 Ohm, sets the minimum
+gain with the triode off. 3.15 um
+left stage 2's weaker cross pair at
+minimum gain 0.35 dB more chain gain
+at ss_hot. Longer raises HD3 at
+minimum gain, since every stage input
+then swings more} -260 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 480 0 0 {name=MV l=0.13u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 450 0 1 {name=l53 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 480 480 0 0 {name=l54 sig_type=std_logic lab=ictl}

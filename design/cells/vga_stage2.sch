@@ -26,20 +26,22 @@ C {lab_pin.sym} 100 -590 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 -530 0 1 {name=l4 sig_type=std_logic lab=outn}
 T {RL2 rppd 4e-6/10e-6
 matches RL1} 140 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -560 0 0 {name=MB1 l=0.3u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -560 0 0 {name=MB1 l=0.3u w=106u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -590 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 -560 0 0 {name=l6 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 520 -530 0 1 {name=l7 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 520 -560 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {MB1 100u/0.3u ng=10
-bleeder, 0.5 to 0.9 mA, so RL can be
-large. Narrow for less drain capacitance} 560 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -560 0 0 {name=MB2 l=0.3u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MB1 106u/0.3u ng=10
+bleeder, 0.5 to 1.2 mA, so RL can be
+large. Narrow for less drain capacitance.
+Widened as MX was narrowed, so the
+output level holds at maximum gain} 560 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -560 0 0 {name=MB2 l=0.3u w=106u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -590 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 -560 0 0 {name=l10 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 920 -530 0 1 {name=l11 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 920 -560 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {MB2 100u/0.3u ng=10
+T {MB2 106u/0.3u ng=10
 matches MB1} 960 -580 0 0 0.2 0.2 {}
 T {COMMON-MODE BIAS OF THE BLEEDERS} -400 -460 0 0 0.25 0.25 {}
 T {RC1 and RC2 average the outputs on cm and carry no DC current. MF shifts cm down by its own Vgs onto pb,
@@ -81,20 +83,22 @@ buffer output and the Vds of its sinks} 960 -320 0 0 0.2 0.2 {}
 T {CROSS-COUPLED PEAKING BLEEDERS} -400 -160 0 0 0.25 0.25 {}
 T {Each gate follows the opposite output above about 1 GHz, so the pair adds a negative
 conductance there and acts as shunt peaking. At DC the gates sit on pb.} -400 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -40 0 0 {name=MX1 l=0.2u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -40 0 0 {name=MX1 l=0.2u w=54u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -70 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -320 -40 0 0 {name=l22 sig_type=std_logic lab=gx1}
 C {lab_pin.sym} -280 -10 0 1 {name=l23 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -280 -40 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {MX1 60u/0.2u ng=6
-about 0.35 mA. L = 0.2 um keeps its
-output resistance near 5 kOhm} -240 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -40 0 0 {name=MX2 l=0.2u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MX1 54u/0.2u ng=6
+0.3 to 0.56 mA at maximum gain. L = 0.2 um
+keeps its output resistance near 5 kOhm.
+At 60 um the chain peaked 1.09 dB at maximum
+gain with slow transistors at 85 C, 1.32 V} -240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -40 0 0 {name=MX2 l=0.2u w=54u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -70 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 -40 0 0 {name=l26 sig_type=std_logic lab=gx2}
 C {lab_pin.sym} 120 -10 0 1 {name=l27 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 120 -40 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {MX2 60u/0.2u ng=6
+T {MX2 54u/0.2u ng=6
 matches MX1} 160 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 -40 0 0 {name=CC1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -70 0 1 {name=l29 sig_type=std_logic lab=outn}
@@ -120,7 +124,7 @@ T {RG2 rppd 1e-6/0.5e-6
 matches RG1} 1440 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1700 -40 0 0 {name=RT1 w=0.5e-6 l=22.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -70 0 1 {name=l75 sig_type=std_logic lab=gy1}
-C {lab_pin.sym} 1700 -10 0 1 {name=l76 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1700 -10 0 1 {name=l76 sig_type=std_logic lab=px}
 T {RT1 rsil 0.5e-6/22.5e-6
 about 330 Ohm at 27 C, +3100 ppm/K. With RG1
 the gate resistor is 530 Ohm at -20 C and 650 Ohm
@@ -131,7 +135,7 @@ peaked most. 0.85 um of rppd with 17 um of rsil
 resistors 0.3 dB more} 1740 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 2000 -40 0 0 {name=RT2 w=0.5e-6 l=22.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -70 0 1 {name=l77 sig_type=std_logic lab=gy2}
-C {lab_pin.sym} 2000 -10 0 1 {name=l78 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2000 -10 0 1 {name=l78 sig_type=std_logic lab=px}
 T {RT2 rsil 0.5e-6/22.5e-6
 matches RT1} 2040 -60 0 0 0.2 0.2 {}
 T {INPUT PAIR AND NEUTRALIZATION} -400 120 0 0 0.25 0.25 {}
@@ -273,3 +277,70 @@ C {sg13g2_pr/rhigh.sym} 2700 820 0 0 {name=RXB w=0.5e-6 l=50e-6 model=rhigh body
 C {lab_pin.sym} 2700 790 0 1 {name=l1023 sig_type=std_logic lab=q}
 C {lab_pin.sym} 2700 850 0 1 {name=l1024 sig_type=std_logic lab=m}
 T {RXB matches RXA} 2740 800 0 0 0.2 0.2 {}
+T {CROSS PAIR BIAS AT LOW GAIN} 2300 -200 0 0 0.25 0.25 {}
+T {The cross pair's gates sit on px, which RPX joins to pb. Near minimum gain MPU pulls px up by 60 to 140 mV and
+the cross pair runs at 40 to 60% of its current, since the source degeneration gives the band there. MW is a copy
+of MD, so its current follows Ictl, and MPW2 lifts w as MV begins to conduct. MPU then opens and the cross pair
+runs at full current between the gain extremes and at maximum gain. MPT puts MPU's source one Vsg below vdd, so
+MPU opens at less Ictl at 1.08 V, where the band needs the shunt peaking, than at 1.32 V.} 2300 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2300 -40 0 0 {name=RPX w=0.5e-6 l=7.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2300 -70 0 1 {name=l1025 sig_type=std_logic lab=px}
+C {lab_pin.sym} 2300 -10 0 1 {name=l1026 sig_type=std_logic lab=pb}
+T {RPX rhigh 0.5e-6/7.4e-6
+about 24 kOhm} 2340 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2700 -40 0 0 {name=RPU w=0.5e-6 l=2.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2700 -70 0 1 {name=l1029 sig_type=std_logic lab=u}
+C {lab_pin.sym} 2700 -10 0 1 {name=l1030 sig_type=std_logic lab=px}
+T {RPU rhigh 0.5e-6/2.5e-6
+about 8.4 kOhm, sets the rise of px
+with RPX. At 3.7 um sf, 85 C, 1.32 V
+with high passives peaked 1.02 dB} 2740 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -40 0 0 {name=MPU l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 -70 0 1 {name=l1031 sig_type=std_logic lab=t}
+C {lab_pin.sym} 3080 -40 0 0 {name=l1032 sig_type=std_logic lab=w}
+C {lab_pin.sym} 3120 -10 0 1 {name=l1033 sig_type=std_logic lab=u}
+C {lab_pin.sym} 3120 -40 0 1 {name=l1034 sig_type=std_logic lab=vdd}
+T {MPU 2u/0.13u
+switch, on while w is low} 3160 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -40 0 0 {name=MPT l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 -70 0 1 {name=l1035 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3480 -40 0 0 {name=l1036 sig_type=std_logic lab=t}
+C {lab_pin.sym} 3520 -10 0 1 {name=l1037 sig_type=std_logic lab=t}
+C {lab_pin.sym} 3520 -40 0 1 {name=l1038 sig_type=std_logic lab=vdd}
+T {MPT 4u/0.3u
+diode. With MPU's source on vdd the
+pull-up held well into the pin range
+at 1.08 V, 0.896 GHz at 0.25 vdd (ss_hot)} 3560 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 220 0 0 {name=MW l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 190 0 1 {name=l1039 sig_type=std_logic lab=wd}
+C {lab_pin.sym} 2280 220 0 0 {name=l1040 sig_type=std_logic lab=ictl}
+C {lab_pin.sym} 2320 250 0 1 {name=l1041 sig_type=std_logic lab=m}
+C {lab_pin.sym} 2320 220 0 1 {name=l1042 sig_type=std_logic lab=vss}
+T {MW 1.5u/0.13u
+copy of MD, carries Ictl. A switch on
+ictl itself opened at 0.1 uA, before
+MV conducts, and the gain fell 0.3 dB
+as the pin left 0 V} 2360 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 220 0 0 {name=MPW1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 190 0 1 {name=l1043 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2680 220 0 0 {name=l1044 sig_type=std_logic lab=wd}
+C {lab_pin.sym} 2720 250 0 1 {name=l1045 sig_type=std_logic lab=wd}
+C {lab_pin.sym} 2720 220 0 1 {name=l1046 sig_type=std_logic lab=vdd}
+T {MPW1 2u/0.5u
+diode} 2760 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 220 0 0 {name=MPW2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 190 0 1 {name=l1047 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3080 220 0 0 {name=l1048 sig_type=std_logic lab=wd}
+C {lab_pin.sym} 3120 250 0 1 {name=l1049 sig_type=std_logic lab=w}
+C {lab_pin.sym} 3120 220 0 1 {name=l1050 sig_type=std_logic lab=vdd}
+T {MPW2 2u/0.5u
+mirrors Ictl into RW} 3160 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3500 220 0 0 {name=RW w=0.5e-6 l=56e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3500 190 0 1 {name=l1051 sig_type=std_logic lab=w}
+C {lab_pin.sym} 3500 250 0 1 {name=l1052 sig_type=std_logic lab=vss}
+T {RW rhigh 0.5e-6/56e-6
+about 180 kOhm. MPU opens within
+the first 1 uA of Ictl at 1.08 V and
+at a few uA at 1.32 V. At 14 um it
+held longer and cost 4% of band at
+0.25 vdd (ss_hot)} 3540 200 0 0 0.2 0.2 {}
