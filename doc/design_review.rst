@@ -224,13 +224,18 @@ Rows R28 to R35 are the review cases of the landed chain that this round answers
      - low
      - Stage 2's pair has a copy with its pin side at vss, one and a half times whose current is taken from the mirror input, and a 0.4 uA sink on each controller output takes the mirrors' leakage. The minimum gain at ff, 85 C, 1.08 V with high resistors went from 59.86 dBOhm with 60 nA sinks to 54.80 dBOhm.
      - Closing runs: minimum gain 57.62 dBOhm at ss_hot and 56.72 at ss_cold; at the crossings 55.99 dBOhm at worst (ss, 85 C, typical resistors) and 55.12 at ff, 85 C, 1.08 V with high resistors.
+   * - R50
+     - Stage 2's cross pair, weakened near minimum gain, recovered at 0.1 uA of control current, so peaking returned just above 0 V.
+     - high
+     - A copy of MD releases it as MV conducts.
+     - Closing runs of f05fd23, band rows.
 
 The reviewer also found sound: the stage at zero control current equals the landed minimum, the corner spread of a stage at a fixed control current (8.4 to 9.7 dB over nine MOS corners at 13 uA, against 2.8 to 13.2 dB at a fixed pin on the landed stage), DC body-effect tracking of MD and MV, MD's headroom, the common-mode split of the control current, the minimum-gain HD3 and the gate node's single pole. It did not test the start-up or stability of the held-level loops or of a constant-gm bias, which were not built.
 
 Crossings
 ---------
 
-The crossings of the specification's ranges were run once with each block's shortest bench, outside CI, on the final cells of this round with the drawn TIA: ac, hd3 and offset through ``signoff/crossings.toml`` (its closing run, and ``signoff sim`` for the corners where no row runs hd3 or offset), and tia_stab, dc_loop and cm_loop through a scratch copy of it with those benches added (``signoff sim ... --corner C``). Rows that missed there are kept in ``signoff/crossings.toml`` and listed while unmet.
+The crossings in ``signoff/crossings.toml``, a selection of those that the specification's ranges allow, were run once with each block's shortest bench, outside CI, on the cells of commit f05fd23 with the drawn TIA: ac, hd3 and offset through ``signoff/crossings.toml`` (its closing run, and ``signoff sim`` for the corners where no row runs hd3 or offset), and tia_stab, dc_loop and cm_loop through a scratch copy of it with those benches added (``signoff sim ... --corner C``). Rows that missed there are kept in ``signoff/crossings.toml`` and listed while unmet.
 
 .. list-table::
    :header-rows: 1
@@ -239,27 +244,33 @@ The crossings of the specification's ranges were run once with each block's shor
    * - Crossing
      - Figures
    * - ss_hot_typ_res (ss, 85 C, 1.08 V, typical passives)
-     - 55.99 / 79.06 dBOhm, upper corner 1.189 / **0.965 GHz** (listed), peaking 0.11 dB at most; hd3 -34.50 / -40.49 dBc; offset 1.49 mV; tia_stab 79.3, dc_loop 87.7, cm_loop 91.0 deg at least.
+     - 55.86 / 79.07 dBOhm, upper corner 1.099 / **0.953 GHz** (listed), peaking 0.12 dB at most; hd3 -34.01 / -40.67 dBc; offset 1.49 mV; tia_stab 79.3, dc_loop 87.7, cm_loop 91.0 deg at least.
    * - ss_hot_low_res (ss, 85 C, 1.08 V, low passives)
-     - 54.18 / 77.13 dBOhm, upper corner 1.219 / **0.896 GHz** (listed), peaking 0.17 dB at most; hd3 -33.48 / -41.28 dBc; offset 1.99 mV; tia_stab 79.7, dc_loop 86.6, cm_loop 98.4 deg at least.
+     - 53.99 / 77.14 dBOhm, upper corner 1.162 / **0.884 GHz** (listed), peaking 0.17 dB at most; hd3 -32.82 / -41.38 dBc; offset 1.99 mV; tia_stab 79.8, dc_loop 86.6, cm_loop 98.4 deg at least.
    * - ff_hot (ff, 85 C, 1.08 V, low passives)
-     - 52.28 / 76.67 dBOhm, upper corner 1.329 / **0.979 GHz** (listed), peaking 0.23 dB at most; hd3 -33.24 / -40.87 dBc; offset 3.74 mV, 3.51 mV at the light for 500 mVpp (row); tia_stab 83.7, dc_loop 88.5, cm_loop 95.5 deg at least.
+     - 52.18 / 76.69 dBOhm, upper corner 1.229 / **0.967 GHz** (listed), peaking 0.24 dB at most; hd3 -32.67 / -40.94 dBc; offset 3.74 mV, 3.51 mV at the light for 500 mVpp (row); tia_stab 83.7, dc_loop 88.5, cm_loop 95.5 deg at least.
    * - ff_hot_high_res (ff, 85 C, 1.08 V, high passives)
-     - 55.12 / 80.16 dBOhm, upper corner 1.289 / 1.121 GHz, **peaking 1.28 dB** at minimum gain (listed); hd3 -33.47 / -39.24 dBc; offset 2.97 mV; tia_stab 84.1, dc_loop 85.8, cm_loop 103.0 deg at least.
+     - 55.10 / 80.18 dBOhm, upper corner 1.145 / 1.111 GHz, peaking 0.57 dB at most; hd3 -33.89 / -39.49 dBc; offset 2.97 mV; tia_stab 84.1, dc_loop 85.8, cm_loop 103.0 deg at least.
    * - ff_cold_high_res (ff, -20 C, 1.32 V, high passives)
-     - 55.41 / 84.23 dBOhm, upper corner 1.680 / 1.234 GHz, **peaking 1.84 / 1.07 dB** (listed), **hd3 -30.00** / -36.23 dBc (listed); offset 2.06 mV; tia_stab 81.7, dc_loop 87.2, cm_loop 84.3 deg at least.
+     - 55.67 / 84.27 dBOhm, upper corner 1.421 / 1.223 GHz, peaking 0.88 dB at most at the gain extremes and **2.26 dB** at 0.42 vdd (listed); hd3 -33.94 / -36.40 dBc; offset 2.06 mV; tia_stab 81.7, dc_loop 87.1, cm_loop 84.2 deg at least.
    * - sf_cold (sf, -20 C, 1.08 V, typical passives)
-     - 53.73 / 80.55 dBOhm, upper corner 1.567 / 1.020 GHz, peaking 0.54 dB at most; **hd3 -27.70** / -34.26 dBc (listed); offset 2.13 mV; tia_stab 79.0, dc_loop 90.0, cm_loop 85.1 deg at least.
+     - 53.86 / 80.57 dBOhm, upper corner 1.413 / 1.006 GHz, peaking 0.10 dB at most; hd3 -30.59 / -34.36 dBc; offset 2.13 mV; tia_stab 79.0, dc_loop 90.0, cm_loop 85.1 deg at least.
    * - sf_hot (sf, 85 C, 1.08 V, typical passives)
-     - 53.13 / 77.86 dBOhm, upper corner 1.368 / 1.030 GHz, peaking 0.62 dB at most; hd3 -30.51 / -37.35 dBc; offset 2.84 mV; tia_stab 82.2, dc_loop 92.5, cm_loop 93.2 deg at least.
+     - 53.17 / 77.88 dBOhm, upper corner 1.258 / 1.018 GHz, peaking 0.30 dB at most; hd3 -31.54 / -37.48 dBc; offset 2.84 mV; tia_stab 82.2, dc_loop 92.5, cm_loop 93.2 deg at least.
    * - fs_cold (fs, -20 C, 1.08 V, typical passives)
-     - 55.62 / 81.50 dBOhm, upper corner 1.296 / **0.974 GHz** (listed), peaking 0.07 dB at most; hd3 -34.07 / -43.68 dBc; offset 1.08 mV; tia_stab 79.4, dc_loop 88.7, cm_loop 83.9 deg at least.
+     - 55.45 / 81.52 dBOhm, upper corner 1.189 / **0.958 GHz** (listed), peaking 0.05 dB at most; hd3 -33.94 / -43.83 dBc; offset 1.08 mV; tia_stab 79.4, dc_loop 88.8, cm_loop 83.9 deg at least.
    * - fs_hot (fs, 85 C, 1.08 V, typical passives)
-     - 55.47 / 78.88 dBOhm, upper corner 1.164 / **0.999 GHz** (listed), peaking 0.12 dB at most; hd3 -34.53 / -43.82 dBc; offset 1.46 mV; tia_stab 81.9, dc_loop 90.3, cm_loop 90.1 deg at least.
+     - 55.31 / 78.89 dBOhm, upper corner 1.057 / **0.984 GHz** (listed), peaking 0.13 dB at most; hd3 -34.04 / -43.99 dBc; offset 1.46 mV; tia_stab 81.9, dc_loop 90.4, cm_loop 90.1 deg at least.
+   * - ss_hot_high_supply (ss, 85 C, 1.32 V, high passives)
+     - 55.94 / 82.51 dBOhm, upper corner 1.338 / 1.125 GHz, peaking 0.90 dB at most at the gain extremes and **1.63 dB** at 0.25 vdd (listed); hd3 -40.54 / -40.72 dBc; offset 1.40 mV; tia_stab 80.4, dc_loop 90.7, cm_loop 88.3 deg at least.
+   * - ss_cold_high_supply (ss, -20 C, 1.32 V, high passives)
+     - 56.46 / 84.93 dBOhm, upper corner 1.456 / 1.140 GHz, peaking 0.84 dB at most at the gain extremes and **2.17 dB** at 0.42 vdd (listed); hd3 -35.76 / -37.34 dBc; offset 1.21 mV; tia_stab 78.4, dc_loop 88.3, cm_loop 81.4 deg at least.
+   * - ss_typ_supply (ss, 27 C, 1.2 V, high passives)
+     - 56.38 / 83.30 dBOhm, upper corner 1.309 / 1.081 GHz, peaking 0.59 dB at most at the gain extremes and **1.58 dB** at 0.33 vdd (listed); hd3 -38.81 / -39.95 dBc; offset 1.19 mV; tia_stab 78.5, dc_loop 89.9, cm_loop 85.4 deg at least.
    * - ss_cold (locked)
      - see the closing run of ``signoff/malift.toml``.
 
-Figures are given at minimum / maximum gain with 0.4 pF, the HD3 tones at 500 to 505 mVpp, the offset as the larger of the dark and lit figures over both gains; stability at 0.4 pF and 1 pF, dark and lit for tia_stab. The hd3 and offset figures at ss_hot_typ_res, ss_hot_low_res, ff_hot and ff_hot_high_res come from ``signoff sim`` on the same cells, since no row runs them there.
+Figures are given at minimum / maximum gain with 0.4 pF, the HD3 tones at 500 to 505 mVpp, the offset as the larger of the dark and lit figures over both gains; stability at 0.4 pF and 1 pF, dark and lit for tia_stab. The hd3 and offset figures at ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res and the three slow corners above 1.08 V come from ``signoff sim`` on the same cells, since no row runs them there.
 
 Model
 -----

@@ -231,7 +231,7 @@ sp, sref    0.23 to 0.26 V (held by the servo)
 inp, inn    follower and ref_filter levels
 ib          0.30 to 0.38 V
 ictl        m + 0.61 to 0.68 V at maximum gain, 22 to 35 uA from gain_ctrl; pulled below m when Ictl is nil
-m           sp and sref plus up to 6 mV (Ictl through RSA and RSB)
+m           sp and sref plus up to 8 mV (Ictl through RSA and RSB)
 Bleeder Vsd 0.31 to 0.39 V. MF 14 to 22 uA.
 Tails 1.40 mA at ss_cold, 1.51 mA at ss_hot, 1.60 mA at tt, 1.73 mA at ff_cold.
 Output polarity: outp - outn follows inp - inn.} -900 920 0 0 0.3 0.3 {}

@@ -222,16 +222,17 @@ which moves both tails alike. The common mode this puts on
 the outputs took 0.1 V of headroom from the bleeders of
 stage 2: HD3 -30.7 dBc at ff_cold without CB} 940 720 0 0 0.2 0.2 {}
 T {DC LEVELS (1.08 V at ss_cold and ss_hot, 1.2 V at tt, 1.32 V at ff_cold; operating points of the closing run's ac decks, both gain extremes)
-outp, outn  0.76 V at ss_cold, 0.71 V at ss_hot, 0.84 V at tt, 0.98 V at ff_cold
+outp, outn  0.76 V at ss_cold, 0.71 V at ss_hot, 0.85 V at tt, 0.98 V at ff_cold at maximum gain, 0.02 to 0.05 V lower at minimum gain
 cm          equal to the output common mode (no DC current in RC1, RC2)
-pb          0.45 V at ss_cold, 0.49 V at ss_hot, 0.60 V at tt, 0.73 V at ff_cold
-gx1, gx2    equal to pb, and so are gy1, gy2
+pb          0.45 V at ss_cold, 0.49 V at ss_hot, 0.60 V at tt, 0.73 V at ff_cold at maximum gain, up to 0.04 V lower at minimum gain
+px          equal to pb at maximum gain, 58 mV above it at ss_cold, 99 mV at ss_hot, 123 mV at tt and 132 mV at ff_cold at minimum gain
+gx1, gx2    equal to px, and so are gy1, gy2
 sp, sref    0.14 V at ss_cold, 0.13 V at ss_hot, 0.29 V at tt, 0.44 V at ff_cold (not held)
 inp, inn    stage 1 outputs
 ib          0.30 to 0.38 V
 ictl        m + 0.64 to 0.69 V at maximum gain, 30 to 41 uA from gain_ctrl; pulled below m when Ictl is nil
-m           sp and sref plus up to 9 mV (Ictl through RSA and RSB)
-Bleeder Vsd 0.32 to 0.37 V. MF 14 to 22 uA.
+m           sp and sref plus up to 15 mV (Ictl and MW's copy of it through RSA and RSB)
+Bleeder Vsd 0.32 to 0.41 V. MF 12 to 22 uA.
 Tails 1.26 mA at ss_cold, 1.33 mA at ss_hot, 1.66 mA at tt, 2.03 mA at ff_cold. At 1.08 V the tails
 sit near their Vdsat; the hd3 bench prints their margin over the tone (28 to 88 mV into triode at ss_hot).
 Output polarity: outp - outn follows inp - inn.} -900 920 0 0 0.3 0.3 {}

@@ -48,7 +48,7 @@ The input stage is a transconductance-peaking TIA after "Linear Analog Front-End
 
 ## Results at the locked corners
 
-The tables and curves below come from the closing sign-off runs, `make test` inside `bash .ci/run` on a clean clone of b601a7a on the 8-core machine, whose figures a run of 36af915 repeated. The date of each run is that of its report. Every transistor figure comes from ngspice with the drawn and extracted TIA pair in the chain and every other block as a schematic with estimated wire loads. The model rows compare the Verilog-A model, fitted at each corner, with those runs.
+The tables and curves below come from the closing sign-off runs, `make test` inside `bash .ci/run` on a clean clone of f05fd23 on the 8-core machine. The date of each run is that of its report. Every transistor figure comes from ngspice with the drawn and extracted TIA pair in the chain and every other block as a schematic with estimated wire loads. The model rows compare the Verilog-A model, fitted at each corner, with those runs.
 
 {{ table malift }}
 
@@ -66,7 +66,7 @@ The tables and curves below come from the closing sign-off runs, `make test` ins
 
 {{ figure transimpedance }}
 
-The gain controller compares a third of vgain, taken by an rhigh divider, with thresholds divided down from vdd, so the gain follows vgain as a fraction of vdd. It sources a control current into the gate node of each VGA stage's triode gain device. A replica diode of that device and a 0.5 pF bootstrap capacitor hold the gate node on the stage's source midpoint, so the overdrive follows the control current rather than the threshold, and the signal does not modulate it. Stage 2 turns on over the lower part of the pin range, with half its control current at 0.55 vdd, and stage 1 over the upper part, with half at 0.85 vdd. A 90 um switch on the same gate joins 0.43 pF to each source as the gain device turns on, which holds the band between the gain extremes.
+The gain controller compares a third of vgain, taken by an rhigh divider, with thresholds divided down from vdd, so the gain follows vgain as a fraction of vdd. It sources a control current into the gate node of each VGA stage's triode gain device. A replica diode of that device and a 0.5 pF bootstrap capacitor hold the gate node on the stage's source midpoint, so the overdrive follows the control current rather than the threshold, and the signal does not modulate it. Stage 2 turns on over the lower part of the pin range, with half its control current at 0.55 vdd, and stage 1 over the upper part, with half at 0.85 vdd. A 90 um switch on the same gate joins 0.43 pF to each source as the gain device turns on, which holds the band between the gain extremes. A cross-coupled PMOS pair beside each stage's bleeders adds shunt peaking above about 0.5 GHz. In stage 2 it runs at 40 to 60% of its current near minimum gain, and a copy of the replica diode restores it as the gain device begins to conduct.
 
 {{ figure gain_law }}
 

@@ -47,8 +47,11 @@ The levels of iin, outp and outn are the operating points at maximum gain in the
 | sf_hot | sf | 1.08 | 85 | typ | typ | typ | 200 nA | crossings |
 | fs_cold | fs | 1.08 | -20 | typ | typ | typ | 1 nA | crossings |
 | fs_hot | fs | 1.08 | 85 | typ | typ | typ | 200 nA | crossings |
+| ss_hot_high_supply | ss | 1.32 | 85 | wcs | wcs | wcs | 200 nA | crossings |
+| ss_cold_high_supply | ss | 1.32 | -20 | wcs | wcs | wcs | 1 nA | crossings |
+| ss_typ_supply | ss | 1.2 | 27 | wcs | wcs | wcs | 10 nA | crossings |
 
-The locked corners are those of sign-off run malift: tt, ss_hot, ss_cold and ff_cold. Sign-off run crossings holds the 9 crossings, the combinations of the ranges that no locked corner covers: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold and fs_hot. The passives take the kit's typical (typ), worst-case speed (wcs) and best-case speed (bcs) corners.
+The locked corners are those of sign-off run malift: tt, ss_hot, ss_cold and ff_cold. Sign-off run crossings holds the 12 crossings, the combinations of the ranges that no locked corner covers: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply and ss_typ_supply. The passives take the kit's typical (typ), worst-case speed (wcs) and best-case speed (bcs) corners.
 
 ## Block diagram
 
@@ -74,85 +77,87 @@ The locked corners are those of sign-off run malift: tt, ss_hot, ss_cold and ff_
 
 ## Results at the locked corners
 
-The tables and curves below come from the closing sign-off runs, `make test` inside `bash .ci/run` on a clean clone of b601a7a on the 8-core machine, whose figures a run of 36af915 repeated. The date of each run is that of its report. Every transistor figure comes from ngspice with the drawn and extracted TIA pair in the chain and every other block as a schematic with estimated wire loads. The model rows compare the Verilog-A model, fitted at each corner, with those runs.
+The tables and curves below come from the closing sign-off runs, `make test` inside `bash .ci/run` on a clean clone of f05fd23 on the 8-core machine. The date of each run is that of its report. Every transistor figure comes from ngspice with the drawn and extracted TIA pair in the chain and every other block as a schematic with estimated wire loads. The model rows compare the Verilog-A model, fitted at each corner, with those runs.
 
 Sign-off run malift of 2026-12-21 at tt, ss_hot, ss_cold and ff_cold, verdict OPEN.
 
 | Row | Limit | Typical (tt) | Worst | Where | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Midband transimpedance at minimum gain, 0.4 pF | at most 58 dBOhm | 54.61 dBOhm | 57.62 dBOhm | ss_hot cpd=4e-13 gain=0 | +0.377 dBOhm | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Midband transimpedance at maximum gain, 0.4 pF | at least 76 dBOhm | 80.88 dBOhm | 80.65 dBOhm | ss_hot cpd=4e-13 gain=1 | +4.65 dBOhm | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Lower -3 dB corner at both gain extremes, 0.4 pF | at most 200 kHz | 15.47 kHz (worse of 2, cpd=4e-13 gain=1) | 31.97 kHz | ff_cold cpd=4e-13 gain=1 | +168 kHz | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Upper -3 dB corner at both gain extremes, 0.4 pF, extracted TIA in the chain | at least 1 GHz | 1.06 GHz (worse of 2, cpd=4e-13 gain=1) | 1.023 GHz | ss_cold cpd=4e-13 gain=1 | +0.0235 GHz | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Peaking above midband at both gain extremes, 0.4 pF and 1 pF | at most 1 dB | 0.5234 dB (worst of 4, cpd=4e-13 gain=0) | 0.6479 dB | ss_cold cpd=4e-13 gain=0 | +0.352 dB | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| HD3 of a 200 MHz tone at 500 mVpp differential output, both gain extremes | at most -30 dBc | -35.82 dBc (worse of 2, cpd=4e-13 gain=0) | -30.72 dBc | ff_cold cpd=4e-13 gain=0 | +0.724 dBc | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Input-referred noise, output noise integrated to 1 GHz over midband transimpedance, maximum gain | at most 0.45 uA | 0.3844 uA | 0.4153 uA | ss_hot cpd=4e-13 gain=1 | +0.0347 uA | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Output offset after the cancellation loop, untrimmed, every mismatch sample | at most 15 mV | 5.658 mV (worst of 40, cpd=4e-13 gain=1 sample 19) | 7.195 mV | ss_hot cpd=4e-13 gain=1 sample 19 | +7.8 mV | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Supply power from a transient, maximum gain | at most 45 mW | 35.44 mW | 35.44 mW | tt cpd=4e-13 gain=1 | +9.56 mW | met | transistors, extracted TIA in the chain | malift: tt |
-| Whole chain on transistors, 80 uApp 200 MHz photocurrent at maximum gain, output swing | at least 400 mV | 787.7 mV | 787.7 mV | tt cpd=4e-13 gain=1 | +388 mV | met | transistors, extracted TIA in the chain | malift: tt |
-| Whole chain on transistors, 80 uApp 200 MHz photocurrent at maximum gain, output swing | at least 400 mV | 787.7 mV | 757.1 mV | ss_hot cpd=4e-13 gain=1 | +357 mV | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Phase margin of the shunt-feedback loop of the signal TIA, 0.4 pF and 1 pF | at least 45 deg | 81.9 deg (worst of 4, cpd=4e-13) | 75.71 deg | ss_cold cpd=4e-13 | +30.7 deg | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Phase margin of the offset cancellation loop at both gain extremes | at least 45 deg | 90.31 deg (worse of 2, gain=0) | 88.83 deg | ss_cold gain=0 | +43.8 deg | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Midband transimpedance at minimum gain, 0.4 pF | at most 58 dBOhm | 54.6 dBOhm | 57.54 dBOhm | ss_hot cpd=4e-13 gain=0 | +0.463 dBOhm | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Midband transimpedance at maximum gain, 0.4 pF | at least 76 dBOhm | 80.9 dBOhm | 80.67 dBOhm | ss_hot cpd=4e-13 gain=1 | +4.67 dBOhm | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Lower -3 dB corner at both gain extremes, 0.4 pF | at most 200 kHz | 15.52 kHz (worse of 2, cpd=4e-13 gain=1) | 32.12 kHz | ff_cold cpd=4e-13 gain=1 | +168 kHz | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Upper -3 dB corner at both gain extremes, 0.4 pF, extracted TIA in the chain | at least 1 GHz | 1.045 GHz (worse of 2, cpd=4e-13 gain=1) | 1.01 GHz | ss_cold cpd=4e-13 gain=1 | +0.0101 GHz | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Peaking above midband at both gain extremes, 0.4 pF and 1 pF | at most 1 dB | 0.06317 dB (worst of 4, cpd=1e-12 gain=1) | 0.3109 dB | ss_hot cpd=4e-13 gain=1 | +0.689 dB | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| HD3 of a 200 MHz tone at 500 mVpp differential output, both gain extremes | at most -30 dBc | -38.72 dBc (worse of 2, cpd=4e-13 gain=0) | -32.93 dBc | ss_cold cpd=4e-13 gain=0 | +2.93 dBc | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Input-referred noise, output noise integrated to 1 GHz over midband transimpedance, maximum gain | at most 0.45 uA | 0.3815 uA | 0.4106 uA | ss_hot cpd=4e-13 gain=1 | +0.0394 uA | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Output offset after the cancellation loop, untrimmed, every mismatch sample | at most 15 mV | 6.874 mV (worst of 40, cpd=4e-13 gain=1 sample 10) | 8.749 mV | ss_hot cpd=4e-13 gain=1 sample 10 | +6.25 mV | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Supply power from a transient, maximum gain | at most 45 mW | 35.45 mW | 35.45 mW | tt cpd=4e-13 gain=1 | +9.55 mW | met | transistors, extracted TIA in the chain | malift: tt |
+| Whole chain on transistors, 80 uApp 200 MHz photocurrent at maximum gain, output swing | at least 400 mV | 789 mV | 789 mV | tt cpd=4e-13 gain=1 | +389 mV | met | transistors, extracted TIA in the chain | malift: tt |
+| Whole chain on transistors, 80 uApp 200 MHz photocurrent at maximum gain, output swing | at least 400 mV | 789 mV | 757.8 mV | ss_hot cpd=4e-13 gain=1 | +358 mV | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Phase margin of the shunt-feedback loop of the signal TIA, 0.4 pF and 1 pF | at least 45 deg | 81.91 deg (worst of 4, cpd=4e-13) | 75.72 deg | ss_cold cpd=4e-13 | +30.7 deg | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Phase margin of the offset cancellation loop at both gain extremes | at least 45 deg | 90.31 deg (worse of 2, gain=0) | 88.85 deg | ss_cold gain=0 | +43.8 deg | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
 | Phase margin of the common-mode servo of the offset transconductor at both gain extremes | at least 45 deg | 86.47 deg (worse of 2, gain=0) | 83.89 deg | ff_cold gain=0 | +38.9 deg | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Verilog-A model against the transistors, midband transimpedance at maximum gain | at most 0.5 dB | 0.2651 dB | 0.3081 dB | ss_cold | +0.192 dB | met | model against transistors | malift: tt, ss_hot, ss_cold, ff_cold |
-| SNDR at 500 mVpp output for inputs of 80 to 630 uApp, from the model | at least 21.6 dB | 35.63 dB | 34.98 dB | ss_hot | +13.4 dB | met (stretch) | model | malift: tt, ss_hot, ss_cold, ff_cold |
-| Upper -3 dB corner with 0.4 pF at 13 pin voltages from 0 to vdd | at least 1 GHz | 0.9966 GHz (worst of 13, cpd=4e-13 gain=0.5) | 0.9415 GHz | ss_hot cpd=4e-13 gain=0.25 | -0.0585 GHz | unmet, listed | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Peaking over the whole response with 0.4 pF at 13 pin voltages from 0 to vdd | at most 1 dB | 0.5269 dB (worst of 13, cpd=4e-13 gain=0.0833) | 1.016 dB | ss_cold cpd=4e-13 gain=0.3333 | -0.0162 dB | unmet, listed | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Peaking over the whole response with 1 pF at five pin voltages from 0 to vdd | at most 1 dB | 0.06911 dB (worst of 5, cpd=1e-12 gain=0) | 0.3573 dB | ss_hot cpd=1e-12 gain=0.25 | +0.643 dB | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| HD3 of a 200 MHz tone at 500 mVpp output for inputs of 630 and 200 uApp, gain pin found on the transistors | at most -30 dBc | -37.68 dBc (worse of 2, cpd=4e-13 ipp=0.00063) | -33.74 dBc | ss_cold cpd=4e-13 ipp=0.00063 | +3.74 dBc | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Verilog-A model against the transistors, midband transimpedance at maximum gain | at most 0.5 dB | 0.2648 dB | 0.3022 dB | ss_cold | +0.198 dB | met | model against transistors | malift: tt, ss_hot, ss_cold, ff_cold |
+| SNDR at 500 mVpp output for inputs of 80 to 630 uApp, from the model | at least 21.6 dB | 35.7 dB | 35.09 dB | ss_hot | +13.5 dB | met (stretch) | model | malift: tt, ss_hot, ss_cold, ff_cold |
+| Upper -3 dB corner with 0.4 pF at 13 pin voltages from 0 to vdd | at least 1 GHz | 0.9828 GHz (worst of 13, cpd=4e-13 gain=0.5) | 0.933 GHz | ss_hot cpd=4e-13 gain=0.3333 | -0.067 GHz | unmet, listed | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Peaking over the whole response with 0.4 pF at 13 pin voltages from 0 to vdd | at most 1 dB | 0.4589 dB (worst of 13, cpd=4e-13 gain=0.3333) | 1.035 dB | ss_cold cpd=4e-13 gain=0.3333 | -0.0346 dB | unmet, listed | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Peaking over the whole response with 1 pF at five pin voltages from 0 to vdd | at most 1 dB | 0.06773 dB (worst of 5, cpd=1e-12 gain=0.5) | 0.3352 dB | ss_hot cpd=1e-12 gain=0.25 | +0.665 dB | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| HD3 of a 200 MHz tone at 500 mVpp output for inputs of 630 and 200 uApp, gain pin found on the transistors | at most -30 dBc | -38.06 dBc (worse of 2, cpd=4e-13 ipp=0.00063) | -34.58 dBc | ss_cold cpd=4e-13 ipp=0.00063 | +4.58 dBc | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
 
 Worst figure of each row at each corner of sign-off run malift, in the row's unit:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| transimpedance_min_gain | at most 58 dBOhm | 54.61 | 57.62 | 56.72 | 53.06 |
-| transimpedance_max_gain | at least 76 dBOhm | 80.88 | 80.65 | 83.29 | 80.77 |
-| passband_low | at most 200 kHz | 15.47 | 8.419 | 19.06 | 31.97 |
-| passband_high | at least 1 GHz | 1.06 | 1.027 | 1.023 | 1.044 |
-| peaking | at most 1 dB | 0.5234 | 0.5656 | 0.6479 | 0.3392 |
-| hd3 | at most -30 dBc | -35.82 | -34.16 | -32.59 | -30.72 |
-| input_noise | at most 0.45 uA | 0.3844 | 0.4153 | 0.3485 | 0.36 |
-| output_offset | at most 15 mV | 5.658 | 7.195 | 5.114 | 4.58 |
-| power | at most 45 mW | 35.44 | not run | not run | not run |
-| function_typical | at least 400 mV | 787.7 | not run | not run | not run |
-| function | at least 400 mV | 787.7 | 757.1 | 854 | 758.4 |
-| tia_phase_margin | at least 45 deg | 81.9 | 78.88 | 75.71 | 82.16 |
-| offset_loop_phase_margin | at least 45 deg | 90.31 | 90.21 | 88.83 | 89.78 |
+| transimpedance_min_gain | at most 58 dBOhm | 54.6 | 57.54 | 56.55 | 53.21 |
+| transimpedance_max_gain | at least 76 dBOhm | 80.9 | 80.67 | 83.31 | 80.81 |
+| passband_low | at most 200 kHz | 15.52 | 8.43 | 19.1 | 32.12 |
+| passband_high | at least 1 GHz | 1.045 | 1.016 | 1.01 | 1.029 |
+| peaking | at most 1 dB | 0.06317 | 0.3109 | 0.2576 | 0.07815 |
+| hd3 | at most -30 dBc | -38.72 | -33.84 | -32.93 | -33.91 |
+| input_noise | at most 0.45 uA | 0.3815 | 0.4106 | 0.3448 | 0.3585 |
+| output_offset | at most 15 mV | 6.874 | 8.749 | 6.297 | 5.547 |
+| power | at most 45 mW | 35.45 | not run | not run | not run |
+| function_typical | at least 400 mV | 789 | not run | not run | not run |
+| function | at least 400 mV | 789 | 757.8 | 855.1 | 759.7 |
+| tia_phase_margin | at least 45 deg | 81.91 | 78.9 | 75.72 | 82.15 |
+| offset_loop_phase_margin | at least 45 deg | 90.31 | 90.21 | 88.85 | 89.76 |
 | cm_loop_phase_margin | at least 45 deg | 86.47 | 89.51 | 83.93 | 83.89 |
-| model_agreement | at most 0.5 dB | 0.2651 | 0.2787 | 0.3081 | 0.1811 |
-| sndr | at least 21.6 dB | 35.63 | 34.98 | 35.19 | 35.6 |
-| passband_high_pins | at least 1 GHz | 0.9966 | 0.9415 | 0.9691 | 0.9967 |
-| peaking_pins | at most 1 dB | 0.5269 | 0.7762 | 1.016 | 0.34 |
-| peaking_pins_1pf | at most 1 dB | 0.06911 | 0.3573 | 0.2884 | 0.07616 |
-| hd3_levels | at most -30 dBc | -37.68 | -34.72 | -33.74 | -38.42 |
+| model_agreement | at most 0.5 dB | 0.2648 | 0.274 | 0.3022 | 0.1825 |
+| sndr | at least 21.6 dB | 35.7 | 35.09 | 35.53 | 35.43 |
+| passband_high_pins | at least 1 GHz | 0.9828 | 0.933 | 0.9573 | 0.9825 |
+| peaking_pins | at most 1 dB | 0.4589 | 0.7253 | 1.035 | 0.1361 |
+| peaking_pins_1pf | at most 1 dB | 0.06773 | 0.3352 | 0.3044 | 0.07815 |
+| hd3_levels | at most -30 dBc | -38.06 | -34.99 | -34.58 | -38.47 |
 
 ## Results at the crossings of the ranges
 
-Sign-off run crossings of 2026-12-21 at ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold and fs_hot, verdict OPEN.
+Sign-off run crossings of 2026-12-21 at ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply and ss_typ_supply, verdict OPEN.
 
 | Row | Limit | Typical (tt) | Worst | Where | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Midband transimpedance at minimum gain at every crossing | at most 58 dBOhm | not run at tt | 55.99 dBOhm | ss_hot_typ_res cpd=4e-13 gain=0 | +2.01 dBOhm | met | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot |
-| Midband transimpedance at maximum gain at every crossing | at least 76 dBOhm | not run at tt | 76.67 dBOhm | ff_hot cpd=4e-13 gain=1 | +0.669 dBOhm | met | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot |
-| Lower -3 dB corner at both gain extremes at every crossing | at most 200 kHz | not run at tt | 34.38 kHz | ff_cold_high_res cpd=4e-13 gain=1 | +166 kHz | met | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot |
-| Upper -3 dB corner at both gain extremes at every crossing | at least 1 GHz | not run at tt | 0.8957 GHz | ss_hot_low_res cpd=4e-13 gain=1 | -0.104 GHz | unmet, listed | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot |
-| Peaking over the whole response at both gain extremes, 0.4 pF and 1 pF, at every crossing | at most 1 dB | not run at tt | 1.842 dB | ff_cold_high_res cpd=4e-13 gain=0 | -0.842 dB | unmet, listed | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot |
-| HD3 of a 200 MHz tone at 500 mVpp output, both gain extremes, fast transistors at -20 C and 1.32 V with high resistors | at most -30 dBc | not run at tt | -30 dBc | ff_cold_high_res cpd=4e-13 gain=0 | -0.0019 dBc | unmet, listed | transistors, extracted TIA in the chain | crossings: ff_cold_high_res |
-| Output offset in the dark and at the light for 500 mVpp, minimum gain, fast transistors at 85 C and 1.08 V | at most 15 mV | not run at tt | 3.508 mV | ff_hot cpd=4e-13 gain=0 | +11.5 mV | met | transistors, extracted TIA in the chain | crossings: ff_hot |
-| HD3 of a 200 MHz tone at 500 mVpp output, both gain extremes, skewed process at 1.08 V, cold and hot | at most -30 dBc | not run at tt | -27.7 dBc | sf_cold cpd=4e-13 gain=0 | -2.3 dBc | unmet, listed | transistors, extracted TIA in the chain | crossings: sf_cold, sf_hot, fs_cold, fs_hot |
+| Midband transimpedance at minimum gain at every crossing | at most 58 dBOhm | not run at tt | 56.46 dBOhm | ss_cold_high_supply cpd=4e-13 gain=0 | +1.54 dBOhm | met | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply |
+| Midband transimpedance at maximum gain at every crossing | at least 76 dBOhm | not run at tt | 76.69 dBOhm | ff_hot cpd=4e-13 gain=1 | +0.688 dBOhm | met | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply |
+| Lower -3 dB corner at both gain extremes at every crossing | at most 200 kHz | not run at tt | 34.51 kHz | ff_cold_high_res cpd=4e-13 gain=1 | +165 kHz | met | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply |
+| Upper -3 dB corner at both gain extremes at every crossing | at least 1 GHz | not run at tt | 0.884 GHz | ss_hot_low_res cpd=4e-13 gain=1 | -0.116 GHz | unmet, listed | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply |
+| Peaking over the whole response at both gain extremes, 0.4 pF and 1 pF, at every crossing | at most 1 dB | not run at tt | 0.9039 dB | ss_hot_high_supply cpd=4e-13 gain=1 | +0.0961 dB | met | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply |
+| HD3 of a 200 MHz tone at 500 mVpp output, both gain extremes, fast transistors at -20 C and 1.32 V with high resistors | at most -30 dBc | not run at tt | -33.94 dBc | ff_cold_high_res cpd=4e-13 gain=0 | +3.94 dBc | met | transistors, extracted TIA in the chain | crossings: ff_cold_high_res |
+| Output offset in the dark and at the light for 500 mVpp, minimum gain, fast transistors at 85 C and 1.08 V | at most 15 mV | not run at tt | 3.506 mV | ff_hot cpd=4e-13 gain=0 | +11.5 mV | met | transistors, extracted TIA in the chain | crossings: ff_hot |
+| HD3 of a 200 MHz tone at 500 mVpp output, both gain extremes, skewed process at 1.08 V, cold and hot | at most -30 dBc | not run at tt | -30.59 dBc | sf_cold cpd=4e-13 gain=0 | +0.59 dBc | met | transistors, extracted TIA in the chain | crossings: sf_cold, sf_hot, fs_cold, fs_hot |
+| Peaking over the whole response with 0.4 pF at 13 pin voltages from 0 to vdd, high passives above 1.08 V | at most 1 dB | not run at tt | 2.257 dB | ff_cold_high_res cpd=4e-13 gain=0.4167 | -1.26 dB | unmet, listed | transistors, extracted TIA in the chain | crossings: ff_cold_high_res, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply |
 
 Worst figure of each row at each corner of sign-off run crossings, in the row's unit:
 
-| Row | Limit | ss_hot_typ_res | ss_hot_low_res | ff_hot | ff_hot_high_res | ff_cold_high_res | sf_cold | sf_hot | fs_cold | fs_hot |
-|---|---|---|---|---|---|---|---|---|---|---|
-| transimpedance_min_gain | at most 58 dBOhm | 55.99 | 54.18 | 52.28 | 55.12 | 55.41 | 53.73 | 53.13 | 55.62 | 55.47 |
-| transimpedance_max_gain | at least 76 dBOhm | 79.06 | 77.13 | 76.67 | 80.16 | 84.23 | 80.55 | 77.86 | 81.5 | 78.88 |
-| passband_low | at most 200 kHz | 8.972 | 9.389 | 3.841 | 1.395 | 34.38 | 15.16 | 3.772 | 25.2 | 8.304 |
-| passband_high | at least 1 GHz | 0.9653 | 0.8957 | 0.9794 | 1.121 | 1.234 | 1.02 | 1.03 | 0.9736 | 0.9987 |
-| peaking | at most 1 dB | 0.1106 | 0.1652 | 0.2311 | 1.284 | 1.842 | 0.5425 | 0.6234 | 0.06802 | 0.1225 |
-| hd3_fast_cold_high_res | at most -30 dBc | not run | not run | not run | not run | -30 | not run | not run | not run | not run |
-| output_offset_fast_hot_light | at most 15 mV | not run | not run | 3.508 | not run | not run | not run | not run | not run | not run |
-| hd3_skewed | at most -30 dBc | not run | not run | not run | not run | not run | -27.7 | -30.51 | -34.07 | -34.53 |
+| Row | Limit | ss_hot_typ_res | ss_hot_low_res | ff_hot | ff_hot_high_res | ff_cold_high_res | sf_cold | sf_hot | fs_cold | fs_hot | ss_hot_high_supply | ss_cold_high_supply | ss_typ_supply |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| transimpedance_min_gain | at most 58 dBOhm | 55.86 | 53.99 | 52.18 | 55.1 | 55.67 | 53.86 | 53.17 | 55.45 | 55.31 | 55.94 | 56.46 | 56.38 |
+| transimpedance_max_gain | at least 76 dBOhm | 79.07 | 77.14 | 76.69 | 80.18 | 84.27 | 80.57 | 77.88 | 81.52 | 78.89 | 82.51 | 84.93 | 83.3 |
+| passband_low | at most 200 kHz | 8.982 | 9.397 | 3.849 | 1.398 | 34.51 | 15.22 | 3.781 | 25.26 | 8.315 | 11.77 | 26.7 | 16.46 |
+| passband_high | at least 1 GHz | 0.9527 | 0.884 | 0.9671 | 1.111 | 1.223 | 1.006 | 1.018 | 0.9584 | 0.9843 | 1.125 | 1.14 | 1.081 |
+| peaking | at most 1 dB | 0.123 | 0.1744 | 0.238 | 0.572 | 0.8827 | 0.09525 | 0.3035 | 0.04543 | 0.1341 | 0.9039 | 0.8428 | 0.5902 |
+| hd3_fast_cold_high_res | at most -30 dBc | not run | not run | not run | not run | -33.94 | not run | not run | not run | not run | not run | not run | not run |
+| output_offset_fast_hot_light | at most 15 mV | not run | not run | 3.506 | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| hd3_skewed | at most -30 dBc | not run | not run | not run | not run | not run | -30.59 | -31.54 | -33.94 | -34.04 | not run | not run | not run |
+| peaking_pins_high_passives | at most 1 dB | not run | not run | not run | not run | 2.257 | not run | not run | not run | not run | 1.628 | 2.167 | 1.583 |
 
 ## Drawn TIA pair
 
@@ -178,7 +183,7 @@ The drawn TIA pair, pictured by make picture from the built GDS. In sign-off run
 
 From the ac bench of sign-off run malift at tt and ss_cold (the corner of the least upper -3 dB corner, row passband_high), 0.4 pF, on the transistors with the extracted TIA in the chain.
 
-The gain controller compares a third of vgain, taken by an rhigh divider, with thresholds divided down from vdd, so the gain follows vgain as a fraction of vdd. It sources a control current into the gate node of each VGA stage's triode gain device. A replica diode of that device and a 0.5 pF bootstrap capacitor hold the gate node on the stage's source midpoint, so the overdrive follows the control current rather than the threshold, and the signal does not modulate it. Stage 2 turns on over the lower part of the pin range, with half its control current at 0.55 vdd, and stage 1 over the upper part, with half at 0.85 vdd. A 90 um switch on the same gate joins 0.43 pF to each source as the gain device turns on, which holds the band between the gain extremes.
+The gain controller compares a third of vgain, taken by an rhigh divider, with thresholds divided down from vdd, so the gain follows vgain as a fraction of vdd. It sources a control current into the gate node of each VGA stage's triode gain device. A replica diode of that device and a 0.5 pF bootstrap capacitor hold the gate node on the stage's source midpoint, so the overdrive follows the control current rather than the threshold, and the signal does not modulate it. Stage 2 turns on over the lower part of the pin range, with half its control current at 0.55 vdd, and stage 1 over the upper part, with half at 0.85 vdd. A 90 um switch on the same gate joins 0.43 pF to each source as the gain device turns on, which holds the band between the gain extremes. A cross-coupled PMOS pair beside each stage's bleeders adds shunt peaking above about 0.5 GHz. In stage 2 it runs at 40 to 60% of its current near minimum gain, and a copy of the replica diode restores it as the gain device begins to conduct.
 
 ![Midband transimpedance against vgain](datasheet/gain_law.png)
 
@@ -188,49 +193,49 @@ Midband transimpedance (dBOhm) at 100 MHz with 0.4 pF, from the band bench of si
 
 | vgain / vdd | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 0 | 54.61 | 57.62 | 56.72 | 53.06 |
-| 0.0833 | 54.61 | 57.63 | 56.72 | 53.06 |
-| 0.1667 | 61.60 | 64.38 | 62.82 | 55.26 |
-| 0.25 | 64.89 | 69.26 | 66.65 | 62.26 |
-| 0.3333 | 66.37 | 73.50 | 68.26 | 65.03 |
-| 0.4167 | 72.41 | 76.22 | 72.56 | 66.21 |
-| 0.5 | 76.25 | 77.93 | 77.89 | 72.36 |
-| 0.5833 | 78.41 | 79.00 | 80.51 | 76.93 |
-| 0.6667 | 79.58 | 79.67 | 81.87 | 79.05 |
-| 0.75 | 80.21 | 80.10 | 82.58 | 79.99 |
-| 0.8333 | 80.56 | 80.37 | 82.96 | 80.43 |
-| 0.9167 | 80.76 | 80.54 | 83.17 | 80.66 |
-| 1 | 80.88 | 80.65 | 83.29 | 80.77 |
+| 0 | 54.60 | 57.54 | 56.55 | 53.21 |
+| 0.0833 | 54.60 | 57.54 | 56.55 | 53.21 |
+| 0.1667 | 61.52 | 64.04 | 62.51 | 55.40 |
+| 0.25 | 64.56 | 69.08 | 66.29 | 62.30 |
+| 0.3333 | 66.01 | 73.44 | 67.89 | 64.71 |
+| 0.4167 | 72.32 | 76.21 | 72.40 | 65.85 |
+| 0.5 | 76.24 | 77.95 | 77.87 | 72.28 |
+| 0.5833 | 78.43 | 79.02 | 80.53 | 76.95 |
+| 0.6667 | 79.60 | 79.69 | 81.89 | 79.08 |
+| 0.75 | 80.23 | 80.11 | 82.60 | 80.03 |
+| 0.8333 | 80.58 | 80.38 | 82.98 | 80.47 |
+| 0.9167 | 80.79 | 80.56 | 83.19 | 80.69 |
+| 1 | 80.90 | 80.67 | 83.31 | 80.81 |
 
 Upper -3 dB corner (GHz) and peaking over the whole response (dB) with 0.4 pF, rows passband_high_pins and peaking_pins of sign-off run malift:
 
 | vgain / vdd | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 0 | 1.446 GHz, 0.52 dB | 1.161 GHz, 0.57 dB | 1.421 GHz, 0.65 dB | 1.674 GHz, 0.34 dB |
-| 0.0833 | 1.447 GHz, 0.53 dB | 1.164 GHz, 0.57 dB | 1.421 GHz, 0.65 dB | 1.675 GHz, 0.34 dB |
-| 0.1667 | 1.123 GHz, 0.25 dB | 1.017 GHz, 0.76 dB | 1.085 GHz, 0.58 dB | 1.422 GHz, 0.30 dB |
-| 0.25 | 1.104 GHz, 0.26 dB | 0.941 GHz, 0.78 dB | 1.055 GHz, 0.68 dB | 1.194 GHz, 0.02 dB |
-| 0.3333 | 1.133 GHz, 0.42 dB | 0.942 GHz, 0.59 dB | 1.073 GHz, 1.02 dB | 1.194 GHz, 0.02 dB |
-| 0.4167 | 1.017 GHz, 0.23 dB | 0.948 GHz, 0.41 dB | 0.993 GHz, 0.94 dB | 1.222 GHz, 0.02 dB |
-| 0.5 | 0.997 GHz, 0.04 dB | 0.965 GHz, 0.39 dB | 0.969 GHz, 0.44 dB | 1.053 GHz, 0.03 dB |
-| 0.5833 | 1.009 GHz, 0.04 dB | 0.984 GHz, 0.40 dB | 0.976 GHz, 0.33 dB | 0.997 GHz, 0.05 dB |
-| 0.6667 | 1.029 GHz, 0.04 dB | 1.001 GHz, 0.41 dB | 0.996 GHz, 0.33 dB | 1.013 GHz, 0.06 dB |
-| 0.75 | 1.043 GHz, 0.03 dB | 1.012 GHz, 0.42 dB | 1.009 GHz, 0.34 dB | 1.029 GHz, 0.06 dB |
-| 0.8333 | 1.052 GHz, 0.03 dB | 1.019 GHz, 0.43 dB | 1.017 GHz, 0.35 dB | 1.037 GHz, 0.06 dB |
-| 0.9167 | 1.058 GHz, 0.03 dB | 1.024 GHz, 0.43 dB | 1.021 GHz, 0.35 dB | 1.042 GHz, 0.06 dB |
-| 1 | 1.060 GHz, 0.03 dB | 1.027 GHz, 0.43 dB | 1.023 GHz, 0.35 dB | 1.044 GHz, 0.06 dB |
+| 0 | 1.286 GHz, 0.02 dB | 1.050 GHz, 0.08 dB | 1.351 GHz, 0.26 dB | 1.479 GHz, 0.02 dB |
+| 0.0833 | 1.288 GHz, 0.02 dB | 1.053 GHz, 0.09 dB | 1.352 GHz, 0.26 dB | 1.480 GHz, 0.02 dB |
+| 0.1667 | 1.025 GHz, 0.03 dB | 1.019 GHz, 0.70 dB | 1.080 GHz, 0.50 dB | 1.246 GHz, 0.14 dB |
+| 0.25 | 1.114 GHz, 0.27 dB | 0.937 GHz, 0.73 dB | 1.068 GHz, 0.70 dB | 1.079 GHz, 0.04 dB |
+| 0.3333 | 1.150 GHz, 0.46 dB | 0.933 GHz, 0.50 dB | 1.086 GHz, 1.03 dB | 1.212 GHz, 0.02 dB |
+| 0.4167 | 1.009 GHz, 0.20 dB | 0.938 GHz, 0.31 dB | 0.987 GHz, 0.89 dB | 1.247 GHz, 0.04 dB |
+| 0.5 | 0.983 GHz, 0.04 dB | 0.954 GHz, 0.29 dB | 0.957 GHz, 0.35 dB | 1.045 GHz, 0.03 dB |
+| 0.5833 | 0.995 GHz, 0.04 dB | 0.973 GHz, 0.29 dB | 0.963 GHz, 0.24 dB | 0.982 GHz, 0.06 dB |
+| 0.6667 | 1.015 GHz, 0.04 dB | 0.990 GHz, 0.30 dB | 0.982 GHz, 0.24 dB | 0.999 GHz, 0.06 dB |
+| 0.75 | 1.029 GHz, 0.04 dB | 1.001 GHz, 0.31 dB | 0.996 GHz, 0.24 dB | 1.015 GHz, 0.06 dB |
+| 0.8333 | 1.037 GHz, 0.04 dB | 1.008 GHz, 0.31 dB | 1.004 GHz, 0.25 dB | 1.023 GHz, 0.06 dB |
+| 0.9167 | 1.042 GHz, 0.04 dB | 1.013 GHz, 0.31 dB | 1.008 GHz, 0.24 dB | 1.027 GHz, 0.06 dB |
+| 1 | 1.045 GHz, 0.04 dB | 1.016 GHz, 0.31 dB | 1.010 GHz, 0.24 dB | 1.029 GHz, 0.06 dB |
 
 Peaking over the whole response (dB) with 1 pF, row peaking_pins_1pf of sign-off run malift:
 
 | vgain / vdd | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 0 | 0.07 | 0.12 | 0.22 | 0.02 |
-| 0.25 | 0.04 | 0.36 | 0.29 | 0.04 |
-| 0.5 | 0.06 | 0.05 | 0.07 | 0.05 |
-| 0.75 | 0.06 | 0.05 | 0.02 | 0.08 |
-| 1 | 0.06 | 0.05 | 0.02 | 0.08 |
+| 0 | 0.05 | 0.06 | 0.01 | 0.04 |
+| 0.25 | 0.04 | 0.34 | 0.30 | 0.05 |
+| 0.5 | 0.07 | 0.05 | 0.02 | 0.05 |
+| 0.75 | 0.06 | 0.06 | 0.02 | 0.08 |
+| 1 | 0.06 | 0.06 | 0.02 | 0.08 |
 
-We take the slope of the law between adjacent pins of the transimpedance table, on every step that reaches into the middle 80% of the pin range (0.1 to 0.9 vdd). The steepest step is 70 dB/V at tt (0.0833 to 0.1667 vdd), 75 dB/V at ss_hot (0.0833 to 0.1667 vdd), 68 dB/V at ss_cold (0.0833 to 0.1667 vdd) and 64 dB/V at ff_cold (0.1667 to 0.25 vdd), so noise on vgain's source turns into gain modulation at up to 75 dB/V. At one fraction of vdd the corners differ by at most 10.01 dB, at 0.4167 vdd, where ss_hot gives 76.22 dBOhm and ff_cold 66.21 dBOhm. Both figures come from the band bench of sign-off run malift.
+We take the slope of the law between adjacent pins of the transimpedance table, on every step that reaches into the middle 80% of the pin range (0.1 to 0.9 vdd). The steepest step is 69 dB/V at tt (0.0833 to 0.1667 vdd), 72 dB/V at ss_hot (0.0833 to 0.1667 vdd), 66 dB/V at ss_cold (0.0833 to 0.1667 vdd) and 63 dB/V at ff_cold (0.1667 to 0.25 vdd), so noise on vgain's source turns into gain modulation at up to 72 dB/V. At one fraction of vdd the corners differ by at most 10.36 dB, at 0.4167 vdd, where ss_hot gives 76.21 dBOhm and ff_cold 65.85 dBOhm. Both figures come from the band bench of sign-off run malift.
 
 ![Upper corner against vgain](datasheet/bandwidth.png)
 
@@ -256,32 +261,32 @@ SNDR is taken at 500 mVpp of output for each input level in both sources. In the
 
 | Corner | Input (uApp) | Pin (V) | HD3 (dBc) | HD2 (dBc) | SNDR, transistors (dB) | SNDR, model (dB) | Transistor run |
 |---|---|---|---|---|---|---|---|
-| tt | 80 | 0.600 | -40.02 | -64.62 | 34.27 | 35.63 | met |
-| tt | 126 | 0.496 | -40.08 | -62.58 | 35.39 | 37.71 | met |
-| tt | 200 | 0.427 | -40.32 | -55.16 | 36.06 | 38.90 | met |
-| tt | 317 | 0.270 | -39.92 | -47.00 | 36.86 | 39.26 | met |
-| tt | 500 | 0.171 | -46.38 | -41.12 | 38.65 | 38.88 | met |
-| tt | 630 | 0.144 | -37.68 | -40.84 | 35.57 | 38.33 | met |
-| ss_hot | 80 | 0.447 | -39.17 | -49.93 | 33.62 | 34.98 | met |
-| ss_hot | 126 | 0.325 | -39.01 | -46.47 | 34.58 | 36.84 | met |
-| ss_hot | 200 | 0.249 | -38.79 | -42.40 | 34.74 | 37.72 | met |
-| ss_hot | 317 | 0.171 | -37.90 | -37.47 | 33.63 | 37.66 | met |
-| ss_hot | 500 | 0.106 | -37.86 | -33.01 | 31.48 | 36.50 | met |
-| ss_hot | 630 | 0.094 | -34.72 | -29.78 | 28.39 | 35.35 | HD2 over the -30 dBc target |
-| ss_cold | 80 | 0.503 | -37.90 | -57.09 | 33.43 | 35.41 | met |
-| ss_cold | 126 | 0.444 | -37.93 | -52.45 | 34.15 | 36.89 | met |
-| ss_cold | 200 | 0.354 | -37.24 | -44.61 | 34.10 | 37.52 | met |
-| ss_cold | 317 | 0.204 | -38.40 | -41.09 | 35.40 | 37.36 | met |
-| ss_cold | 500 | 0.144 | -36.67 | -35.65 | 32.81 | 36.27 | met |
-| ss_cold | 630 | 0.131 | -33.74 | -32.28 | 29.78 | 35.19 | met |
-| ff_cold | 80 | 0.752 | -38.13 | -62.82 | 34.04 | 35.60 | met |
-| ff_cold | 126 | 0.661 | -38.14 | -61.99 | 34.96 | 37.24 | met |
-| ff_cold | 200 | 0.602 | -38.42 | -56.07 | 35.51 | 38.04 | met |
-| ff_cold | 317 | 0.407 | -37.38 | -45.67 | 35.37 | 38.10 | met |
-| ff_cold | 500 | 0.286 | -42.48 | -37.02 | 35.37 | 37.40 | met |
-| ff_cold | 630 | 0.248 | -41.95 | -34.58 | 33.61 | 36.63 | met |
+| tt | 80 | 0.600 | -40.17 | -63.43 | 34.34 | 35.70 | met |
+| tt | 126 | 0.498 | -40.25 | -60.98 | 35.46 | 37.83 | met |
+| tt | 200 | 0.430 | -40.58 | -54.31 | 36.14 | 39.13 | met |
+| tt | 317 | 0.280 | -40.87 | -46.16 | 37.09 | 39.71 | met |
+| tt | 500 | 0.171 | -47.25 | -40.08 | 38.20 | 39.79 | met |
+| tt | 630 | 0.144 | -38.06 | -39.83 | 35.49 | 39.66 | met |
+| ss_hot | 80 | 0.448 | -39.41 | -49.85 | 33.73 | 35.09 | met |
+| ss_hot | 126 | 0.328 | -39.26 | -46.34 | 34.68 | 37.00 | met |
+| ss_hot | 200 | 0.252 | -39.06 | -42.22 | 34.82 | 37.91 | met |
+| ss_hot | 317 | 0.181 | -37.97 | -37.02 | 33.41 | 37.81 | met |
+| ss_hot | 500 | 0.109 | -37.47 | -33.13 | 31.50 | 36.55 | met |
+| ss_hot | 630 | 0.095 | -34.99 | -30.08 | 28.71 | 35.37 | met |
+| ss_cold | 80 | 0.504 | -38.16 | -56.64 | 33.55 | 35.53 | met |
+| ss_cold | 126 | 0.446 | -38.23 | -52.08 | 34.28 | 37.06 | met |
+| ss_cold | 200 | 0.384 | -37.46 | -43.65 | 33.96 | 37.73 | met |
+| ss_cold | 317 | 0.211 | -38.22 | -40.37 | 35.05 | 37.62 | met |
+| ss_cold | 500 | 0.147 | -37.74 | -35.06 | 32.89 | 36.59 | met |
+| ss_cold | 630 | 0.132 | -34.58 | -31.89 | 29.87 | 35.58 | met |
+| ff_cold | 80 | 0.752 | -38.09 | -61.33 | 34.03 | 35.43 | met |
+| ff_cold | 126 | 0.662 | -38.12 | -59.53 | 34.94 | 37.15 | met |
+| ff_cold | 200 | 0.604 | -38.47 | -54.11 | 35.51 | 38.08 | met |
+| ff_cold | 317 | 0.418 | -38.24 | -44.28 | 35.64 | 38.36 | met |
+| ff_cold | 500 | 0.282 | -51.12 | -35.46 | 34.87 | 38.07 | met |
+| ff_cold | 630 | 0.246 | -41.25 | -33.31 | 32.49 | 37.66 | met |
 
-HD3, HD2 and the first SNDR column come from the transistors, with the extracted TIA in the chain, in `make levels` (doc/levels.md, from the hd3_level runs in build/levels). The last SNDR column comes from the Verilog-A model in the model bench of sign-off run malift. 24 of 24 transistor runs gave figures. On the transistors the worst HD3 is -33.74 dBc (ss_cold, 630 uApp), the worst HD2 -29.78 dBc (ss_hot, 630 uApp) and the least SNDR 28.39 dB (ss_hot, 630 uApp). The model's least SNDR is 34.98 dB (ss_hot, 80 uApp). The sndr row holds the model to at least 21.6 dB, and no row judges the transistors' SNDR or HD2.
+HD3, HD2 and the first SNDR column come from the transistors, with the extracted TIA in the chain, in `make levels` (doc/levels.md, from the hd3_level runs in build/levels). The last SNDR column comes from the Verilog-A model in the model bench of sign-off run malift. 24 of 24 transistor runs gave figures. On the transistors the worst HD3 is -34.58 dBc (ss_cold, 630 uApp), the worst HD2 -30.08 dBc (ss_hot, 630 uApp) and the least SNDR 28.71 dB (ss_hot, 630 uApp). The model's least SNDR is 35.09 dB (ss_hot, 80 uApp). The sndr row holds the model to at least 21.6 dB, and no row judges the transistors' SNDR or HD2.
 
 ## Output offset
 
@@ -300,12 +305,12 @@ The gain moves at the rate at which the control current charges each gate node's
 
 | Corner | Step | Transimpedance before (dBOhm) | Transimpedance after (dBOhm) | Settles to 0.5 dB (us) | Largest level departure (mV) | Level settles to 5 mV (us) | Status |
 |---|---|---|---|---|---|---|---|
-| tt | 0 to vdd/2 | 54.38 | 76.10 | 0.612 | 18.98 | 27.49 | settled |
-| tt | vdd to vdd/2 | 80.74 | 76.10 | 0.302 | -0.67 | 0.00 | settled |
-| ss_cold | 0 to vdd/2 | 56.45 | 77.76 | 1.109 | 10.30 | 15.00 | settled |
-| ss_cold | vdd to vdd/2 | 83.19 | 77.76 | 0.435 | -0.43 | 0.00 | settled |
+| tt | 0 to vdd/2 | 54.61 | 76.26 | 0.612 | 18.72 | 26.74 | settled |
+| tt | vdd to vdd/2 | 80.91 | 76.26 | 0.302 | -0.67 | 0.00 | settled |
+| ss_cold | 0 to vdd/2 | 56.56 | 77.88 | 1.112 | 10.29 | 14.78 | settled |
+| ss_cold | vdd to vdd/2 | 83.31 | 77.87 | 0.435 | -0.43 | 0.00 | settled |
 
-Both tables come from `make gain_step` of 2026-12-21 (doc/gain_step.md), on the whole chain with the extracted TIA and 0.4 pF. The transimpedance settles within 0.5 dB in at most 1.109 us (ss_cold, 0 to vdd/2), and the output level within 5 mV in at most 27.49 us (tt, 0 to vdd/2).
+Both tables come from `make gain_step` of 2026-12-21 (doc/gain_step.md), on the whole chain with the extracted TIA and 0.4 pF. The transimpedance settles within 0.5 dB in at most 1.112 us (ss_cold, 0 to vdd/2), and the output level within 5 mV in at most 26.74 us (tt, 0 to vdd/2).
 
 ## Verilog-A model
 
@@ -314,23 +319,23 @@ model/malift.va holds the gain law against vgain, the two pairs of upper poles t
 Corner tt, fitted by the model bench of sign-off run malift:
 
 ```spice
-.model malift_fit malift zt_max=15193.3143 k1=5.00730102 k2=3.70260911 b_deg=30.1590283 v_th1=0.134769304 v_th2=0.455804423 v_s=0.00646286202 f1_hi=1.11928178e+09 f1_lo=1.12263008e+09 f1_bow=-221004882 q1_hi=0.785926265 q1_lo=0.770866082 q1_bow=0.00953286775 f2_hi=1.89447785e+09 f2_lo=2.67514334e+09 f2_bow=160404113 q2_hi=0.569776443 q2_lo=1.56352352 q2_bow=-0.0357179443 f_low_max=20948.7616 low_exp=1.04157 sn=8.74099013e-23 f_c=24798581.8 f_n=910137560 sv_out=4.5183784e-16 c3_in=100130.267 c3_out=0.548520595 polarity=-1 vcm=0.363992 vin=0.517489
+.model malift_fit malift zt_max=15134.3255 k1=4.48169012 k2=4.14399335 b_deg=31.2307183 v_th1=0.134731734 v_th2=0.454371653 v_s=0.00797008197 f1_hi=1.12505435e+09 f1_lo=1.15912525e+09 f1_bow=-244274796 q1_hi=0.760736414 q1_lo=0.661187625 q1_bow=0.0646198759 f2_hi=1.88157098e+09 f2_lo=2.65817489e+09 f2_bow=188116788 q2_hi=0.569787784 q2_lo=1.50568178 q2_bow=0.0340634467 f_low_max=20878.274 low_exp=1.04235013 sn=8.76903372e-23 f_c=24708680.2 f_n=912098445 sv_out=4.10278917e-16 c3_in=35852.4934 c3_out=0.541040771 polarity=-1 vcm=0.364027 vin=0.517489
 ```
 
 Corner ss_hot, fitted by the model bench of sign-off run malift:
 
 ```spice
-.model malift_fit malift zt_max=15305.5642 k1=10.2668092 k2=0.790285624 b_deg=31.0090064 v_th1=0.132846208 v_th2=0.334028672 v_s=0.0111545348 f1_hi=871439730 f1_lo=872431062 f1_bow=-122203192 q1_hi=0.762401501 q1_lo=0.784183963 q1_bow=0.094863674 f2_hi=1.37223664e+09 f2_lo=1.97120948e+09 f2_bow=22637784.2 q2_hi=1.01190228 q2_lo=1.49503255 q2_bow=-0.278967827 f_low_max=12202.4011 low_exp=1.02509071 sn=9.84878541e-23 f_c=17016689.6 f_n=856775999 sv_out=7.5315949e-16 c3_in=267506.205 c3_out=0.589941005 polarity=-1 vcm=0.233449 vin=0.519411
+.model malift_fit malift zt_max=15258.1624 k1=10.0975593 k2=0.830800942 b_deg=31.3694443 v_th1=0.136157993 v_th2=0.333847762 v_s=0.0121751081 f1_hi=867315420 f1_lo=885423539 f1_bow=-131506043 q1_hi=0.740312366 q1_lo=0.690489392 q1_bow=0.142518398 f2_hi=1.37959217e+09 f2_lo=1.96738404e+09 f2_bow=26881347.2 q2_hi=1.02154325 q2_lo=1.47793503 q2_bow=-0.242217745 f_low_max=12163.5665 low_exp=1.02602049 sn=9.90238364e-23 f_c=16942457.9 f_n=859297706 sv_out=6.90165565e-16 c3_in=307079.403 c3_out=0.574259174 polarity=-1 vcm=0.233631 vin=0.519411
 ```
 
 Corner ss_cold, fitted by the model bench of sign-off run malift:
 
 ```spice
-.model malift_fit malift zt_max=20177.4962 k1=4.889268 k2=4.06018516 b_deg=35.3849212 v_th1=0.136291279 v_th2=0.436793615 v_s=0.016354675 f1_hi=962077554 f1_lo=1.03052519e+09 f1_bow=-209401384 q1_hi=0.906001227 q1_lo=0.785949741 q1_bow=0.030333168 f2_hi=2.12884437e+09 f2_lo=2.35974451e+09 f2_bow=-14557165.7 q2_hi=0.502214475 q2_lo=1.76187989 q2_bow=0.0659038393 f_low_max=25890.5837 low_exp=1.07090665 sn=6.77344645e-23 f_c=25042485 f_n=900604334 sv_out=4.79607524e-16 c3_in=245432.067 c3_out=0.658467045 polarity=-1 vcm=0.225859 vin=0.589703
+.model malift_fit malift zt_max=20037.3746 k1=4.51457492 k2=4.47676168 b_deg=37.4763603 v_th1=0.139599771 v_th2=0.437094787 v_s=0.0174320947 f1_hi=964107663 f1_lo=1.05679209e+09 f1_bow=-221249650 q1_hi=0.87394966 q1_lo=0.715077752 q1_bow=0.0768126987 f2_hi=2.10832511e+09 f2_lo=2.35452592e+09 f2_bow=2488201.93 q2_hi=0.504364512 q2_lo=1.73184183 q2_bow=0.128948847 f_low_max=25703.2159 low_exp=1.0704616 sn=6.79298066e-23 f_c=24991353.4 f_n=902441995 sv_out=4.50773541e-16 c3_in=236684.112 c3_out=0.642004025 polarity=-1 vcm=0.226307 vin=0.589703
 ```
 
 Corner ff_cold, fitted by the model bench of sign-off run malift:
 
 ```spice
-.model malift_fit malift zt_max=13911.4967 k1=4.89007414 k2=4.26161199 b_deg=45.4999648 v_th1=0.248818278 v_th2=0.636728272 v_s=0.0272631324 f1_hi=1.30803215e+09 f1_lo=1.36933618e+09 f1_bow=-228016233 q1_hi=0.722475954 q1_lo=0.740087792 q1_bow=-0.0303780037 f2_hi=2.5824209e+09 f2_lo=3.37325012e+09 f2_bow=256669351 q2_hi=0.440033778 q2_lo=1.56191311 q2_bow=-0.0664875716 f_low_max=38105.1444 low_exp=1.10795033 sn=9.88852129e-23 f_c=22504094.4 f_n=8.81048873e+14 sv_out=3.33730978e-16 c3_in=158114.441 c3_out=0.660800269 polarity=-1 vcm=0.50371 vin=0.505909
+.model malift_fit malift zt_max=13925.3911 k1=4.35725079 k2=4.69338675 b_deg=46.5061842 v_th1=0.245408469 v_th2=0.633474212 v_s=0.0258052249 f1_hi=1.31605936e+09 f1_lo=1.40279447e+09 f1_bow=-254376995 q1_hi=0.70581426 q1_lo=0.643077653 q1_bow=0.0146159314 f2_hi=2.54988541e+09 f2_lo=3.34907359e+09 f2_bow=281743437 q2_hi=0.440771185 q2_lo=1.50427296 q2_bow=0.00374192749 f_low_max=38270.1373 low_exp=1.10980515 sn=8.82233172e-23 f_c=25530697.8 f_n=1.14263476e+09 sv_out=3.14611916e-16 c3_in=87334.3513 c3_out=0.663250946 polarity=-1 vcm=0.503655 vin=0.505909
 ```

@@ -21,12 +21,12 @@ We take the final value at the end of the record. A settling time runs from the 
 
 | Corner | Step | Transimpedance before (dBOhm) | Transimpedance after (dBOhm) | Settles to 0.5 dB (us) | Level before (mV) | Level after (mV) | Largest departure (mV) | Settles to 5 mV (us) | Record (us) | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 to vdd/2 | 54.38 | 76.10 | 0.612 | 1.72 | 1.73 | 18.98 | 27.49 | 150.5 | settled |
-| tt | vdd to vdd/2 | 80.74 | 76.10 | 0.302 | 1.73 | 1.73 | -0.67 | 0.00 | 150.5 | settled |
-| ss_cold | 0 to vdd/2 | 56.45 | 77.76 | 1.109 | 0.99 | 0.92 | 10.30 | 15.00 | 150.5 | settled |
-| ss_cold | vdd to vdd/2 | 83.19 | 77.76 | 0.435 | 1.00 | 1.00 | -0.43 | 0.00 | 150.5 | settled |
+| tt | 0 to vdd/2 | 54.61 | 76.26 | 0.612 | 1.72 | 1.73 | 18.72 | 26.74 | 150.5 | settled |
+| tt | vdd to vdd/2 | 80.91 | 76.26 | 0.302 | 1.73 | 1.73 | -0.67 | 0.00 | 150.5 | settled |
+| ss_cold | 0 to vdd/2 | 56.56 | 77.88 | 1.112 | 0.99 | 0.92 | 10.29 | 14.78 | 150.5 | settled |
+| ss_cold | vdd to vdd/2 | 83.31 | 77.87 | 0.435 | 1.00 | 1.00 | -0.43 | 0.00 | 150.5 | settled |
 
-The transimpedance settles slowest at ss_cold for the step from 0 to vdd/2, in 1.109 us. The output level takes longest at tt for the step from 0 to vdd/2, 27.49 us. A departure smaller than 5 mV counts as settled at once.
+The transimpedance settles slowest at ss_cold for the step from 0 to vdd/2, in 1.112 us. The output level takes longest at tt for the step from 0 to vdd/2, 26.74 us. A departure smaller than 5 mV counts as settled at once.
 
 ## Runs
 
