@@ -652,9 +652,9 @@ def corners_block(runs):
     lines += [corner_row(malift, corner) for corner in malift.corners]
     lines += [corner_row(crossings, corner) for corner in crossings.corners]
     lines += ["", f"The locked corners are those of sign-off run {malift.name}: {words(malift.corners)}. Sign-off run "
-              f"{crossings.name} holds the {len(crossings.corners)} crossings, the combinations of the ranges that no "
-              f"locked corner covers: {words(crossings.corners)}. The passives take the kit's typical (typ), "
-              "worst-case speed (wcs) and best-case speed (bcs) corners."]
+              f"{crossings.name} holds {len(crossings.corners)} crossings, a selection of the combinations of the ranges "
+              f"that no locked corner covers, not all of them: {words(crossings.corners)}. The passives take the "
+              "kit's typical (typ), worst-case speed (wcs) and best-case speed (bcs) corners."]
     return "\n".join(lines)
 
 

@@ -37,7 +37,7 @@ An error amplifier integrates the output offset on 20 pF and steers the tail of 
 
 ## Results
 
-The [datasheet](doc/datasheet.md) holds the full results by corner, the pins and operating conditions, the gain law against the pin, the curves and the model's parameters at each corner. The short table below gives figures from the closing sign-off runs of 2026-12-21 (`make test` inside `bash .ci/run` on a clean clone of f05fd23, on the 8-core machine, 19 min 5 s), worst over the corners tt, ss_hot, ss_cold and ff_cold, with the drawn and extracted TIA pair in the chain and every other cell as a schematic; the corner and condition of each worst figure are given. Every HD3 figure is taken with the output at 500 to 505 mVpp. The model's rows compare the Verilog-A model, fitted at each corner, with those transistor runs. The crossing rows come from `signoff run signoff/crossings.toml`, which holds the crossings of the specification's ranges that no locked corner covers, sf and fs among them, also with the drawn TIA.
+The [datasheet](doc/datasheet.md) holds the full results by corner, the pins and operating conditions, the gain law against the pin, the curves and the model's parameters at each corner. The short table below gives figures from the closing sign-off runs of 2026-12-21 (`make test` inside `bash .ci/run` on a clean clone of f05fd23, on the 8-core machine, 19 min 5 s), worst over the corners tt, ss_hot, ss_cold and ff_cold, with the drawn and extracted TIA pair in the chain and every other cell as a schematic; the corner and condition of each worst figure are given. Every HD3 figure is taken with the output at 500 to 505 mVpp. The model's rows compare the Verilog-A model, fitted at each corner, with those transistor runs. The crossing rows come from `signoff run signoff/crossings.toml`, which holds a selection of the crossings of the specification's ranges that no locked corner covers, not all of them, sf and fs among them, also with the drawn TIA.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -62,7 +62,7 @@ The [datasheet](doc/datasheet.md) holds the full results by corner, the pins and
 | SNDR at 500 mVpp, 80 to 630 uApp, on the transistors (`make levels`, no row) | 21.6 dB | 28.71 dB | ss_hot, 630 uApp | above |
 | Drawn TIA pair alone, upper corner, 0.4 pF, followers as loads | at least 2.3 GHz | 2.40 GHz | ss_hot | met; DRC clean, LVS match (`signoff/tia_pair.toml`) |
 | Crossings: transimpedance, minimum / maximum gain | at most 58 / at least 76 dBOhm | 56.46 / 76.69 | ss, -20 C, 1.32 V, high passives / ff_hot | met |
-| Crossings: upper -3 dB corner, 0.4 pF | at least 1.0 GHz | 0.884 GHz | ss, 85 C, 1.08 V, low resistors, maximum gain | unmet, listed |
+| Crossings: upper -3 dB corner, 0.4 pF | at least 1.0 GHz | 0.884 GHz | ss, 85 C, 1.08 V, low resistors, maximum gain; it also fails at maximum gain with fast transistors at 1.08 and 1.14 V below 85 C, and with typical transistors at -20 C and 1.08 V | unmet, listed |
 | Crossings: peaking, gain extremes, 0.4 pF and 1 pF | at most 1 dB | 0.90 dB | ss, 85 C, 1.32 V, high passives, maximum gain, 0.4 pF | met |
 | Crossings: peaking, 13 pin voltages, 0.4 pF, high passives above 1.08 V | at most 1 dB | 2.26 dB | ff, -20 C, 1.32 V, high passives, 0.42 vdd | unmet, listed |
 | Crossings: HD3 at ff, -20 C, 1.32 V, high resistors | at most -30 dBc | -33.94 dBc | minimum gain | met |

@@ -51,7 +51,7 @@ The levels of iin, outp and outn are the operating points at maximum gain in the
 | ss_cold_high_supply | ss | 1.32 | -20 | wcs | wcs | wcs | 1 nA | crossings |
 | ss_typ_supply | ss | 1.2 | 27 | wcs | wcs | wcs | 10 nA | crossings |
 
-The locked corners are those of sign-off run malift: tt, ss_hot, ss_cold and ff_cold. Sign-off run crossings holds the 12 crossings, the combinations of the ranges that no locked corner covers: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply and ss_typ_supply. The passives take the kit's typical (typ), worst-case speed (wcs) and best-case speed (bcs) corners.
+The locked corners are those of sign-off run malift: tt, ss_hot, ss_cold and ff_cold. Sign-off run crossings holds 12 crossings, a selection of the combinations of the ranges that no locked corner covers, not all of them: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply and ss_typ_supply. The passives take the kit's typical (typ), worst-case speed (wcs) and best-case speed (bcs) corners.
 
 ## Block diagram
 
