@@ -42,7 +42,7 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **A switch across the cross pair's gates.** A PMOS switch on ictl between the gate resistors changes no DC level, but at -20 C its threshold left it nearly open (1.39 dB at ss, -20 C, 1.32 V with 20 um), and at 40 um its capacitance raised the peaking again.
 - **Pull-up switched on ictl directly.** A PMOS from vdd with its gate on ictl stayed on well into the pin range at 1.08 V (0.896 GHz at ss_hot, 0.25 vdd). With the diode MPT below it the switch opened at 0.1 uA of control current, before MV conducts, so the cross pair came back while the gain was still at its minimum: the peaking returned just above a pin of 0 V and the gain fell 0.3 dB there (found by the review of this change). MW, a copy of MD, now opens the switch as MV begins to conduct, and the gain rises monotonically from the pin's zero.
 - **Minimum gain with the weaker cross pair.** Less cross pair current lowers its output conductance and the output level, and the minimum gain at ss_hot rose from 57.62 to 57.95 dBOhm. A longer stage-2 source resistor barely moved it, since stage 2's tails in triode shunt RS there. Stage 1's source resistor halves at 3.5 um give 57.54 dBOhm in the closing run. The same pull-up in stage 1 lowered stage 1's output level, put stage 2's tails deeper in triode and gave 59.67 dBOhm.
-- **Cases from the review of the cross pair change.** The plan gave RPX and RPU as 10 and 5 kOhm; in the kit rhigh of 0.5 by 7.4 um is 24 kOhm and 0.5 by 3.7 um 12 kOhm, so px rose 58 to 144 mV, not 60 to 100 mV, and the sheet now gives the measured values. With sf, 85 C, 1.32 V and high passives, a corner in no run, the chain peaked 0.99 dB at minimum gain with RPU at 3.7 um and 1.02 dB in the designers' own run; RPU at 2.5 um gives 0.94 dB there, and 0.99 dB at maximum gain is left (single-bench ac). Near minimum gain the weaker cross pair lowers stage 2's output level 37 to 57 mV (ss, 85 C at 1.08 and 1.32 V), which the VGA stage 2 sheet's DC levels give. The band between the gain extremes at ss_hot, already short, lost another 8 MHz (passband_high_pins, listed).
+- **Cases from the review of the cross pair change.** The plan gave RPX and RPU as 10 and 5 kOhm; in the kit rhigh of 0.5 by 7.4 um is 24 kOhm and 0.5 by 3.7 um 12 kOhm, so px rose 58 to 144 mV, not 60 to 100 mV, and the sheet now gives the measured values. With sf, 85 C, 1.32 V and high passives, a corner in no run, the chain peaked 1.02 dB at minimum gain with RPU at 3.7 um (0.99 dB by the review's reading, which takes the peak above 100 MHz); RPU at 2.5 um gives 0.94 dB there, and 0.99 dB at maximum gain is left (single-bench ac). Near minimum gain the weaker cross pair lowers stage 2's output level by about 40 mV at ss, 85 C, 1.08 V and 57 mV at 1.32 V, which the VGA stage 2 sheet's DC levels give. The band between the gain extremes at ss_hot, already short, lost another 8 MHz at 0.3 vdd in the review's run (passband_high_pins, listed).
 
 ## Gain control
 
