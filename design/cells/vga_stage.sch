@@ -96,16 +96,19 @@ C {lab_pin.sym} 120 -10 0 1 {name=l27 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 120 -40 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {MX2 60u/0.2u ng=6
 matches MX1} 160 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 -40 0 0 {name=CC1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -40 0 0 {name=CC1 model=cap_cmim w=6.93e-6 l=6.93e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -70 0 1 {name=l29 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 500 -10 0 1 {name=l30 sig_type=std_logic lab=gx1}
-T {CC1 cap_cmim 8e-6x8e-6
-96 fF couples each gate to the opposite output.
-10 um plates peaked past 1 dB at ss_cold} 540 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -40 0 0 {name=CC2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+T {CC1 cap_cmim 6.93e-6x6.93e-6
+72 fF couples each gate to the opposite output.
+Stage 1 peaks most with the kit's high capacitors.
+8 um plates peaked the chain 1.28 to 1.38 dB at
+maximum gain with slow, typical and skewed
+transistors at 1.32 V and high passives} 540 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -40 0 0 {name=CC2 model=cap_cmim w=6.93e-6 l=6.93e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -70 0 1 {name=l31 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 800 -10 0 1 {name=l32 sig_type=std_logic lab=gx2}
-T {CC2 cap_cmim 8e-6x8e-6
+T {CC2 cap_cmim 6.93e-6x6.93e-6
 matches CC1} 840 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 -40 0 0 {name=RG1 w=1e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -70 0 1 {name=l33 sig_type=std_logic lab=gx1}
@@ -135,35 +138,36 @@ C {lab_pin.sym} 2000 -10 0 1 {name=l78 sig_type=std_logic lab=pb}
 T {RT2 rsil 0.5e-6/22.5e-6
 matches RT1} 2040 -60 0 0 0.2 0.2 {}
 T {INPUT PAIR AND NEUTRALIZATION} -400 120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 220 0 0 {name=M1 l=0.13u w=130u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 220 0 0 {name=M1 l=0.13u w=124u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 190 0 1 {name=l37 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -320 220 0 0 {name=l38 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -280 250 0 1 {name=l39 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -280 220 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {M1 130u/0.13u ng=13
+T {M1 124u/0.13u ng=13
 signal side, 11 to 14 uA/um. Short and
 narrow for less load on the previous stage.
-150 um gave 4% less bandwidth at maximum gain} -240 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 0 {name=M2 l=0.13u w=130u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+130 um gave 0.6% less bandwidth at maximum
+gain at 1.08 to 1.2 V} -240 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 0 {name=M2 l=0.13u w=124u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 190 0 1 {name=l41 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 80 220 0 0 {name=l42 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 120 250 0 1 {name=l43 sig_type=std_logic lab=sref}
 C {lab_pin.sym} 120 220 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {M2 130u/0.13u ng=13
+T {M2 124u/0.13u ng=13
 reference side, matches M1} 160 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 220 0 0 {name=CN1 model=cap_cmim w=7.45e-6 l=7.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 220 0 0 {name=CN1 model=cap_cmim w=6.87e-6 l=6.87e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 190 0 1 {name=l45 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 500 250 0 1 {name=l46 sig_type=std_logic lab=outp}
-T {CN1 cap_cmim 7.45e-6x7.45e-6
-83 fF, cancels the Miller load of M1 on the
-previous stage and a little more. The excess
-grows with the stage gain, so it peaks at the
-cold corners first: 7 um squares lose 10% of
-bandwidth, 9 um peak 2.6 dB at ss_cold} 540 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 220 0 0 {name=CN2 model=cap_cmim w=7.45e-6 l=7.45e-6 m=1 spiceprefix=X}
+T {CN1 cap_cmim 6.87e-6x6.87e-6
+71 fF, cancels the Miller load of M1 on the
+previous stage and a little more. It also
+loads this stage's output: 7.45 um squares
+gave 1% less bandwidth at maximum gain at
+1.08 to 1.2 V} 540 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 220 0 0 {name=CN2 model=cap_cmim w=6.87e-6 l=6.87e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 190 0 1 {name=l47 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 800 250 0 1 {name=l48 sig_type=std_logic lab=outn}
-T {CN2 cap_cmim 7.45e-6x7.45e-6
+T {CN2 cap_cmim 6.87e-6x6.87e-6
 matches CN1} 840 200 0 0 0.2 0.2 {}
 T {DEGENERATION} -400 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -300 480 0 0 {name=RSA w=2e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

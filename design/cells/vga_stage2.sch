@@ -26,22 +26,22 @@ C {lab_pin.sym} 100 -590 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 -530 0 1 {name=l4 sig_type=std_logic lab=outn}
 T {RL2 rppd 4e-6/10e-6
 matches RL1} 140 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -560 0 0 {name=MB1 l=0.3u w=106u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -560 0 0 {name=MB1 l=0.3u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -590 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 -560 0 0 {name=l6 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 520 -530 0 1 {name=l7 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 520 -560 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {MB1 106u/0.3u ng=10
+T {MB1 100u/0.3u ng=10
 bleeder, 0.5 to 1.2 mA, so RL can be
-large. Narrow for less drain capacitance.
-Widened as MX was narrowed, so the
-output level holds at maximum gain} 560 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -560 0 0 {name=MB2 l=0.3u w=106u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+large. Narrow for less drain capacitance:
+at 106 um the upper corner at maximum
+gain was 0.8% lower at every corner} 560 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -560 0 0 {name=MB2 l=0.3u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -590 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 -560 0 0 {name=l10 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 920 -530 0 1 {name=l11 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 920 -560 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {MB2 106u/0.3u ng=10
+T {MB2 100u/0.3u ng=10
 matches MB1} 960 -580 0 0 0.2 0.2 {}
 T {COMMON-MODE BIAS OF THE BLEEDERS} -400 -460 0 0 0.25 0.25 {}
 T {RC1 and RC2 average the outputs on cm and carry no DC current. MF shifts cm down by its own Vgs onto pb,
@@ -89,10 +89,11 @@ C {lab_pin.sym} -320 -40 0 0 {name=l22 sig_type=std_logic lab=gx1}
 C {lab_pin.sym} -280 -10 0 1 {name=l23 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -280 -40 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {MX1 54u/0.2u ng=6
-0.3 to 0.56 mA at maximum gain. L = 0.2 um
+0.3 to 0.58 mA at maximum gain. L = 0.2 um
 keeps its output resistance near 5 kOhm.
-At 60 um the chain peaked 1.09 dB at maximum
-gain with slow transistors at 85 C, 1.32 V} -240 -60 0 0 0.2 0.2 {}
+At 60 um the chain peaked 1.08 dB at ss_cold
+at 0.33 vdd (1.00 dB at 54 um), and up to
+0.91 dB at maximum gain at 1.32 V} -240 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -40 0 0 {name=MX2 l=0.2u w=54u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -70 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 -40 0 0 {name=l26 sig_type=std_logic lab=gx2}
@@ -139,21 +140,25 @@ C {lab_pin.sym} 2000 -10 0 1 {name=l78 sig_type=std_logic lab=px}
 T {RT2 rsil 0.5e-6/22.5e-6
 matches RT1} 2040 -60 0 0 0.2 0.2 {}
 T {INPUT PAIR AND NEUTRALIZATION} -400 120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 220 0 0 {name=M1 l=0.13u w=110u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 220 0 0 {name=M1 l=0.13u w=104u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 190 0 1 {name=l37 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -320 220 0 0 {name=l38 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -280 250 0 1 {name=l39 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -280 220 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {M1 110u/0.13u ng=11
-signal side, 13 to 17 uA/um. Narrower than in
+T {M1 104u/0.13u ng=11
+signal side, 12 to 19 uA/um. Narrower than in
 stage 1 for less load on stage 1, which sets the
-chain's upper corner at maximum gain} -240 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 0 {name=M2 l=0.13u w=110u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+chain's upper corner at maximum gain: 110 um
+gave 3 to 4% less at 1.08 to 1.2 V. Narrower
+raises the minimum gain at ss_hot (57.49 dBOhm
+at 110 um, 57.75 at 104 um): the tails' Vds
+falls 4 mV, deeper in triode} -240 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 0 {name=M2 l=0.13u w=104u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 190 0 1 {name=l41 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 80 220 0 0 {name=l42 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 120 250 0 1 {name=l43 sig_type=std_logic lab=sref}
 C {lab_pin.sym} 120 220 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {M2 110u/0.13u ng=11
+T {M2 104u/0.13u ng=11
 reference side, matches M1} 160 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 220 0 0 {name=CN1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 190 0 1 {name=l45 sig_type=std_logic lab=inp}
@@ -222,19 +227,19 @@ which moves both tails alike. The common mode this puts on
 the outputs took 0.1 V of headroom from the bleeders of
 stage 2: HD3 -30.7 dBc at ff_cold without CB} 940 720 0 0 0.2 0.2 {}
 T {DC LEVELS (1.08 V at ss_cold and ss_hot, 1.2 V at tt, 1.32 V at ff_cold; operating points of the closing run's ac decks, both gain extremes)
-outp, outn  0.76 V at ss_cold, 0.71 V at ss_hot, 0.85 V at tt, 0.98 V at ff_cold at maximum gain, 0.02 to 0.05 V lower at minimum gain
+outp, outn  0.76 V at ss_cold, 0.71 V at ss_hot, 0.84 V at tt, 0.98 V at ff_cold at maximum gain, 0.03 to 0.05 V lower at minimum gain
 cm          equal to the output common mode (no DC current in RC1, RC2)
-pb          0.45 V at ss_cold, 0.49 V at ss_hot, 0.60 V at tt, 0.73 V at ff_cold at maximum gain, up to 0.04 V lower at minimum gain
-px          equal to pb at maximum gain, 58 mV above it at ss_cold, 99 mV at ss_hot, 123 mV at tt and 132 mV at ff_cold at minimum gain
+pb          0.45 V at ss_cold, 0.49 V at ss_hot, 0.60 V at tt, 0.72 V at ff_cold at maximum gain, up to 0.04 V lower at minimum gain
+px          equal to pb at maximum gain, 59 mV above it at ss_cold, 101 mV at ss_hot, 125 mV at tt and 135 mV at ff_cold at minimum gain
 gx1, gx2    equal to px, and so are gy1, gy2
-sp, sref    0.14 V at ss_cold, 0.13 V at ss_hot, 0.29 V at tt, 0.44 V at ff_cold (not held)
+sp, sref    0.14 V at ss_cold, 0.13 V at ss_hot, 0.28 V at tt, 0.44 V at ff_cold (not held)
 inp, inn    stage 1 outputs
 ib          0.30 to 0.38 V
 ictl        m + 0.64 to 0.69 V at maximum gain, 30 to 41 uA from gain_ctrl; pulled below m when Ictl is nil
 m           sp and sref plus up to 15 mV (Ictl and MW's copy of it through RSA and RSB)
 Bleeder Vsd 0.32 to 0.41 V. MF 12 to 22 uA.
-Tails 1.26 mA at ss_cold, 1.33 mA at ss_hot, 1.66 mA at tt, 2.03 mA at ff_cold. At 1.08 V the tails
-sit near their Vdsat; the hd3 bench prints their margin over the tone (28 to 88 mV into triode at ss_hot).
+Tails 1.26 mA at ss_cold, 1.32 mA at ss_hot, 1.65 mA at tt, 2.02 mA at ff_cold. At 1.08 V the tails
+sit near their Vdsat; the hd3 bench prints their margin over the tone (30 to 92 mV into triode at ss_hot).
 Output polarity: outp - outn follows inp - inn.} -900 920 0 0 0.3 0.3 {}
 T {SOURCE-REFERRED GAIN CONTROL} 1000 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 480 0 0 {name=MD l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
