@@ -229,13 +229,18 @@ Rows R28 to R35 are the review cases of the landed chain that this round answers
      - high
      - A copy of MD releases it as MV conducts.
      - Closing runs of f05fd23, band rows.
+   * - R51
+     - Stage 2's wider bleeders cost 1.3% of band; tt at 1.08 V and ff at 1.2 V fell under 1.0 GHz.
+     - medium
+     - Stage 1's coupling capacitors smaller, both pairs narrower, bleeders 100 um.
+     - Closing runs of 41de0f2, crossings.
 
 The reviewer also found sound: the stage at zero control current equals the landed minimum, the corner spread of a stage at a fixed control current (8.4 to 9.7 dB over nine MOS corners at 13 uA, against 2.8 to 13.2 dB at a fixed pin on the landed stage), DC body-effect tracking of MD and MV, MD's headroom, the common-mode split of the control current, the minimum-gain HD3 and the gate node's single pole. It did not test the start-up or stability of the held-level loops or of a constant-gm bias, which were not built.
 
 Crossings
 ---------
 
-The crossings in ``signoff/crossings.toml``, a selection of those that the specification's ranges allow, were run once with each block's shortest bench, outside CI, on the cells of commit f05fd23 with the drawn TIA: ac, hd3 and offset through ``signoff/crossings.toml`` (its closing run, and ``signoff sim`` for the corners where no row runs hd3 or offset), and tia_stab, dc_loop and cm_loop through a scratch copy of it with those benches added (``signoff sim ... --corner C``). Rows that missed there are kept in ``signoff/crossings.toml`` and listed while unmet.
+The crossings in ``signoff/crossings.toml``, a selection of those that the specification's ranges allow, were run once with each block's shortest bench, outside CI, on the cells of commit 41de0f2 with the drawn TIA: ac, hd3 and offset through ``signoff/crossings.toml`` (its closing run, and ``signoff sim`` for the corners where no row runs hd3 or offset), and tia_stab, dc_loop and cm_loop through a scratch copy of it with those benches added (``signoff sim ... --corner C``). Rows that missed there are kept in ``signoff/crossings.toml`` and listed while unmet.
 
 .. list-table::
    :header-rows: 1
@@ -244,33 +249,37 @@ The crossings in ``signoff/crossings.toml``, a selection of those that the speci
    * - Crossing
      - Figures
    * - ss_hot_typ_res (ss, 85 C, 1.08 V, typical passives)
-     - 55.86 / 79.07 dBOhm, upper corner 1.099 / **0.953 GHz** (listed), peaking 0.12 dB at most; hd3 -34.01 / -40.67 dBc; offset 1.49 mV; tia_stab 79.3, dc_loop 87.7, cm_loop 91.0 deg at least.
+     - 56.04 / 78.86 dBOhm, upper corner 1.121 / **0.970 GHz** (listed), peaking 0.14 dB at most; hd3 -34.00 / -40.49 dBc; offset 1.49 mV; tia_stab 79.2, dc_loop 87.9, cm_loop 90.9 deg at least.
    * - ss_hot_low_res (ss, 85 C, 1.08 V, low passives)
-     - 53.99 / 77.14 dBOhm, upper corner 1.162 / **0.884 GHz** (listed), peaking 0.17 dB at most; hd3 -32.82 / -41.38 dBc; offset 1.99 mV; tia_stab 79.8, dc_loop 86.6, cm_loop 98.4 deg at least.
+     - 54.13 / 76.94 dBOhm, upper corner 1.196 / **0.904 GHz** (listed), peaking 0.19 dB at most; hd3 -33.14 / -41.21 dBc; offset 1.99 mV; tia_stab 79.7, dc_loop 86.9, cm_loop 97.8 deg at least.
    * - ff_hot (ff, 85 C, 1.08 V, low passives)
-     - 52.18 / 76.69 dBOhm, upper corner 1.229 / **0.967 GHz** (listed), peaking 0.24 dB at most; hd3 -32.67 / -40.94 dBc; offset 3.74 mV, 3.51 mV at the light for 500 mVpp (row); tia_stab 83.7, dc_loop 88.5, cm_loop 95.5 deg at least.
+     - 52.16 / 76.49 dBOhm, upper corner 1.265 / **0.983 GHz** (listed), peaking 0.26 dB at most; hd3 -32.43 / -40.88 dBc; offset 3.69 mV, 3.43 mV at the light for 500 mVpp (row); tia_stab 83.7, dc_loop 88.7, cm_loop 96.7 deg at least.
    * - ff_hot_high_res (ff, 85 C, 1.08 V, high passives)
-     - 55.10 / 80.18 dBOhm, upper corner 1.145 / 1.111 GHz, peaking 0.57 dB at most; hd3 -33.89 / -39.49 dBc; offset 2.97 mV; tia_stab 84.1, dc_loop 85.8, cm_loop 103.0 deg at least.
+     - 55.12 / 80.01 dBOhm, upper corner 1.170 / 1.128 GHz, peaking 0.40 dB at most; hd3 -33.90 / -39.43 dBc; offset 3.00 mV; tia_stab 84.2, dc_loop 86.2, cm_loop 106.6 deg at least.
    * - ff_cold_high_res (ff, -20 C, 1.32 V, high passives)
-     - 55.67 / 84.27 dBOhm, upper corner 1.421 / 1.223 GHz, peaking 0.88 dB at most at the gain extremes and **2.26 dB** at 0.42 vdd (listed); hd3 -33.94 / -36.40 dBc; offset 2.06 mV; tia_stab 81.7, dc_loop 87.1, cm_loop 84.2 deg at least.
+     - 55.67 / 84.10 dBOhm, upper corner 1.474 / 1.252 GHz, peaking 0.73 dB at most at the gain extremes and **2.14 dB** at 0.42 vdd (listed); hd3 -34.12 / -36.45 dBc; offset 2.05 mV; tia_stab 81.7, dc_loop 87.2, cm_loop 84.7 deg at least.
    * - sf_cold (sf, -20 C, 1.08 V, typical passives)
-     - 53.86 / 80.57 dBOhm, upper corner 1.413 / 1.006 GHz, peaking 0.10 dB at most; hd3 -30.59 / -34.36 dBc; offset 2.13 mV; tia_stab 79.0, dc_loop 90.0, cm_loop 85.1 deg at least.
+     - 53.85 / 80.38 dBOhm, upper corner 1.468 / 1.027 GHz, peaking 0.12 dB at most; hd3 -30.61 / -34.41 dBc; offset 2.11 mV; tia_stab 78.9, dc_loop 90.0, cm_loop 85.2 deg at least.
    * - sf_hot (sf, 85 C, 1.08 V, typical passives)
-     - 53.17 / 77.88 dBOhm, upper corner 1.258 / 1.018 GHz, peaking 0.30 dB at most; hd3 -31.54 / -37.48 dBc; offset 2.84 mV; tia_stab 82.2, dc_loop 92.5, cm_loop 93.2 deg at least.
+     - 53.18 / 77.67 dBOhm, upper corner 1.290 / 1.033 GHz, peaking 0.32 dB at most; hd3 -31.30 / -37.49 dBc; offset 2.80 mV; tia_stab 82.2, dc_loop 92.7, cm_loop 93.7 deg at least.
    * - fs_cold (fs, -20 C, 1.08 V, typical passives)
-     - 55.45 / 81.52 dBOhm, upper corner 1.189 / **0.958 GHz** (listed), peaking 0.05 dB at most; hd3 -33.94 / -43.83 dBc; offset 1.08 mV; tia_stab 79.4, dc_loop 88.8, cm_loop 83.9 deg at least.
+     - 55.45 / 81.34 dBOhm, upper corner 1.238 / **0.983 GHz** (listed), peaking 0.07 dB at most; hd3 -33.93 / -43.70 dBc; offset 1.08 mV; tia_stab 79.3, dc_loop 88.8, cm_loop 83.9 deg at least.
    * - fs_hot (fs, 85 C, 1.08 V, typical passives)
-     - 55.31 / 78.89 dBOhm, upper corner 1.057 / **0.984 GHz** (listed), peaking 0.13 dB at most; hd3 -34.04 / -43.99 dBc; offset 1.46 mV; tia_stab 81.9, dc_loop 90.4, cm_loop 90.1 deg at least.
+     - 55.43 / 78.72 dBOhm, upper corner 1.077 / 1.002 GHz, peaking 0.15 dB at most; hd3 -34.12 / -43.75 dBc; offset 1.45 mV; tia_stab 81.8, dc_loop 90.4, cm_loop 90.2 deg at least.
    * - ss_hot_high_supply (ss, 85 C, 1.32 V, high passives)
-     - 55.94 / 82.51 dBOhm, upper corner 1.338 / 1.125 GHz, peaking 0.90 dB at most at the gain extremes and **1.63 dB** at 0.25 vdd (listed); hd3 -40.54 / -40.72 dBc; offset 1.40 mV; tia_stab 80.4, dc_loop 90.7, cm_loop 88.3 deg at least.
+     - 55.92 / 82.33 dBOhm, upper corner 1.410 / 1.153 GHz, peaking 0.77 dB at most at the gain extremes and **1.48 dB** at 0.25 vdd (listed); hd3 -41.03 / -40.74 dBc; offset 1.40 mV; tia_stab 80.3, dc_loop 90.7, cm_loop 88.4 deg at least.
    * - ss_cold_high_supply (ss, -20 C, 1.32 V, high passives)
-     - 56.46 / 84.93 dBOhm, upper corner 1.456 / 1.140 GHz, peaking 0.84 dB at most at the gain extremes and **2.17 dB** at 0.42 vdd (listed); hd3 -35.76 / -37.34 dBc; offset 1.21 mV; tia_stab 78.4, dc_loop 88.3, cm_loop 81.4 deg at least.
+     - 56.45 / 84.73 dBOhm, upper corner 1.538 / 1.171 GHz, peaking 0.78 dB at most at the gain extremes and **2.16 dB** at 0.42 vdd (listed); hd3 -36.04 / -37.40 dBc; offset 1.21 mV; tia_stab 78.4, dc_loop 88.3, cm_loop 81.6 deg at least.
    * - ss_typ_supply (ss, 27 C, 1.2 V, high passives)
-     - 56.38 / 83.30 dBOhm, upper corner 1.309 / 1.081 GHz, peaking 0.59 dB at most at the gain extremes and **1.58 dB** at 0.33 vdd (listed); hd3 -38.81 / -39.95 dBc; offset 1.19 mV; tia_stab 78.5, dc_loop 89.9, cm_loop 85.4 deg at least.
+     - 56.36 / 83.11 dBOhm, upper corner 1.378 / 1.108 GHz, peaking 0.50 dB at most at the gain extremes and **1.51 dB** at 0.33 vdd (listed); hd3 -39.10 / -39.96 dBc; offset 1.19 mV; tia_stab 78.5, dc_loop 89.9, cm_loop 85.5 deg at least.
+   * - tt_low_supply (tt, 27 C, 1.08 V, typical passives)
+     - 54.66 / 79.86 dBOhm, upper corner 1.242 / 1.009 GHz, peaking 0.12 dB at most; hd3 -34.34 / -40.80 dBc; offset 1.63 mV; tia_stab 81.1, dc_loop 90.5, cm_loop 87.2 deg at least.
+   * - ff_cold_typ_supply (ff, -20 C, 1.2 V, low passives)
+     - 53.27 / 80.04 dBOhm, upper corner 1.436 / 1.011 GHz, peaking 0.12 dB at most; hd3 -35.38 / -38.75 dBc; offset 2.56 mV; tia_stab 81.4, dc_loop 89.9, cm_loop 84.8 deg at least.
    * - ss_cold (locked)
      - see the closing run of ``signoff/malift.toml``.
 
-Figures are given at minimum / maximum gain with 0.4 pF, the HD3 tones at 500 to 505 mVpp, the offset as the larger of the dark and lit figures over both gains; stability at 0.4 pF and 1 pF, dark and lit for tia_stab. The hd3 and offset figures at ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res and the three slow corners above 1.08 V come from ``signoff sim`` on the same cells, since no row runs them there.
+Figures are given at minimum / maximum gain with 0.4 pF, the HD3 tones at 500 to 505 mVpp, the offset as the larger of the dark and lit figures over both gains; stability at 0.4 pF and 1 pF, dark and lit for tia_stab. The hd3 and offset figures at ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, the three slow corners above 1.08 V, tt_low_supply and ff_cold_typ_supply come from ``signoff sim`` on the same cells, since no row runs them there.
 
 Model
 -----

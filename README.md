@@ -21,7 +21,7 @@ The input stage is a transconductance-peaking TIA after "Linear Analog Front-End
   ibias --> bias: mirrors for every block
 ```
 
-Each VGA stage is a resistor-loaded NMOS pair with an rppd source resistor, split in two, and a triode NMOS beside it. The triode device's gate is not on the pin. It is held at the pair's source midpoint plus the Vgs of a replica diode of the same length (the process-insensitive gain control of the dissertation's section 4.4), which a control current from the gain controller sets, and a capacitor bootstraps it to the midpoint at signal frequencies, so neither the threshold nor the signal moves the degeneration. The gain controller divides the pin by 3 and compares it with two taps of a ladder across vdd in weak-inversion pairs, so the law reads the pin as a fraction of vdd and each stage's control current grows exponentially below its threshold. Stage 2 takes its gain over the lower part of the pin range, stage 1 over the upper part. PMOS bleeders carry the part of each stage's tail current that the loads do not, and a cross-coupled PMOS pair beside them adds shunt peaking above about 0.5 GHz. In stage 2 that pair runs at 40 to 60% of its current near minimum gain, where the source degeneration already gives the band, and a copy of the replica diode restores it as the gain device begins to conduct. With slow transistors and high passives that keeps the chain's peaking under 1 dB at both gain extremes up to 1.32 V, while between the extremes it still reaches 2.3 dB there (listed).
+Each VGA stage is a resistor-loaded NMOS pair with an rppd source resistor, split in two, and a triode NMOS beside it. The triode device's gate is not on the pin. It is held at the pair's source midpoint plus the Vgs of a replica diode of the same length (the process-insensitive gain control of the dissertation's section 4.4), which a control current from the gain controller sets, and a capacitor bootstraps it to the midpoint at signal frequencies, so neither the threshold nor the signal moves the degeneration. The gain controller divides the pin by 3 and compares it with two taps of a ladder across vdd in weak-inversion pairs, so the law reads the pin as a fraction of vdd and each stage's control current grows exponentially below its threshold. Stage 2 takes its gain over the lower part of the pin range, stage 1 over the upper part. PMOS bleeders carry the part of each stage's tail current that the loads do not, and a cross-coupled PMOS pair beside them adds shunt peaking above about 0.5 GHz. In stage 2 that pair runs at 40 to 60% of its current near minimum gain, where the source degeneration already gives the band, and a copy of the replica diode restores it as the gain device begins to conduct. With slow transistors and high passives that keeps the chain's peaking under 1 dB at both gain extremes up to 1.32 V, while between the extremes it still reaches 2.2 dB there (listed).
 
 An error amplifier integrates the output offset on 20 pF and steers the tail of a PMOS pair between the two TIA inputs, which removes the average photocurrent. A slow common-mode servo sets that tail so that the replica side's VGA stage 1 source sits at 0.24 V, which holds the DC levels of the whole chain over light, corner and temperature.
 
@@ -37,41 +37,41 @@ An error amplifier integrates the output offset on 20 pF and steers the tail of 
 
 ## Results
 
-The [datasheet](doc/datasheet.md) holds the full results by corner, the pins and operating conditions, the gain law against the pin, the curves and the model's parameters at each corner. The short table below gives figures from the closing sign-off runs of 2026-12-21 (`make test` inside `bash .ci/run` on a clean clone of f05fd23, on the 8-core machine, 19 min 5 s), worst over the corners tt, ss_hot, ss_cold and ff_cold, with the drawn and extracted TIA pair in the chain and every other cell as a schematic; the corner and condition of each worst figure are given. Every HD3 figure is taken with the output at 500 to 505 mVpp. The model's rows compare the Verilog-A model, fitted at each corner, with those transistor runs. The crossing rows come from `signoff run signoff/crossings.toml`, which holds a selection of the crossings of the specification's ranges that no locked corner covers, not all of them, sf and fs among them, also with the drawn TIA.
+The [datasheet](doc/datasheet.md) holds the full results by corner, the pins and operating conditions, the gain law against the pin, the curves and the model's parameters at each corner. The short table below gives figures from the closing sign-off runs of 2026-12-21 (`make test` inside `bash .ci/run` on a clean clone of 41de0f2, on the 8-core machine, 9 min 15 s), worst over the corners tt, ss_hot, ss_cold and ff_cold, with the drawn and extracted TIA pair in the chain and every other cell as a schematic; the corner and condition of each worst figure are given. Every HD3 figure is taken with the output at 500 to 505 mVpp. The model's rows compare the Verilog-A model, fitted at each corner, with those transistor runs. The crossing rows come from `signoff run signoff/crossings.toml`, which holds a selection of the crossings of the specification's ranges that no locked corner covers, not all of them, sf and fs among them, also with the drawn TIA.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Transimpedance, minimum gain | at most 58 dBOhm | 57.54 dBOhm | ss_hot (tt 54.60) | met |
-| Transimpedance, maximum gain | at least 76 dBOhm | 80.67 dBOhm | ss_hot (tt 80.90) | met |
-| Lower -3 dB corner | at most 200 kHz | 32.1 kHz | ff_cold, maximum gain | met |
-| Upper -3 dB corner, 0.4 pF, gain extremes | at least 1.0 GHz | 1.010 GHz | ss_cold, maximum gain | met |
-| Upper -3 dB corner, 0.4 pF, 13 pin voltages | at least 1.0 GHz | 0.933 GHz | ss_hot, 0.33 vdd | unmet, listed |
-| Peaking over the whole response, gain extremes, 0.4 pF and 1 pF | at most 1 dB | 0.31 dB | ss_hot, maximum gain, 0.4 pF | met |
-| Peaking, 13 pin voltages with 0.4 pF, 5 with 1 pF | at most 1 dB | 1.035 dB | ss_cold, 0.33 vdd, 0.4 pF | unmet, listed |
-| HD3, 200 MHz, 500 mVpp, gain extremes | at most -30 dBc | -32.93 dBc | ss_cold, minimum gain | met |
-| HD3, 500 mVpp, 630 and 200 uApp, pin found on the transistors | at most -30 dBc | -34.58 dBc | ss_cold, 630 uApp | met |
-| Input-referred noise to 1 GHz | at most 0.45 uA | 0.411 uA | ss_hot | met |
-| Output offset, 20 samples per corner and gain | at most 15 mV | 8.75 mV | ss_hot, maximum gain, sample 10 | met |
-| Power | at most 45 mW | 35.4 mW | tt | met |
-| Output swing, 80 uApp at 200 MHz, maximum gain | at least 400 mV | 789 mV at tt, 758 mV worst | ss_hot | met |
-| TIA loop phase margin, 0.4 pF and 1 pF | at least 45 deg | 75.7 deg | ss_cold, 0.4 pF | met |
+| Transimpedance, minimum gain | at most 58 dBOhm | 57.75 dBOhm | ss_hot (tt 54.59) | met |
+| Transimpedance, maximum gain | at least 76 dBOhm | 80.45 dBOhm | ss_hot (tt 80.73) | met |
+| Lower -3 dB corner | at most 200 kHz | 30.7 kHz | ff_cold, maximum gain | met |
+| Upper -3 dB corner, 0.4 pF, gain extremes | at least 1.0 GHz | 1.034 GHz | ss_hot, maximum gain | met |
+| Upper -3 dB corner, 0.4 pF, 13 pin voltages | at least 1.0 GHz | 0.955 GHz | ss_hot, 0.33 vdd | unmet, listed |
+| Peaking over the whole response, gain extremes, 0.4 pF and 1 pF | at most 1 dB | 0.21 dB | ss_hot, maximum gain, 0.4 pF | met |
+| Peaking, 13 pin voltages with 0.4 pF, 5 with 1 pF | at most 1 dB | 1.001 dB | ss_cold, 0.33 vdd, 0.4 pF | unmet, listed |
+| HD3, 200 MHz, 500 mVpp, gain extremes | at most -30 dBc | -32.69 dBc | ss_cold, minimum gain | met |
+| HD3, 500 mVpp, 630 and 200 uApp, pin found on the transistors | at most -30 dBc | -34.16 dBc | ss_cold, 630 uApp | met |
+| Input-referred noise to 1 GHz | at most 0.45 uA | 0.410 uA | ss_hot | met |
+| Output offset, 20 samples per corner and gain | at most 15 mV | 8.74 mV | ss_hot, maximum gain, sample 10 | met |
+| Power | at most 45 mW | 35.2 mW | tt | met |
+| Output swing, 80 uApp at 200 MHz, maximum gain | at least 400 mV | 778 mV at tt, 744 mV worst | ss_hot | met |
+| TIA loop phase margin, 0.4 pF and 1 pF | at least 45 deg | 75.6 deg | ss_cold, 0.4 pF | met |
 | Offset loop phase margin | at least 45 deg | 88.8 deg | ss_cold, minimum gain | met |
-| Common-mode servo phase margin | at least 45 deg | 83.9 deg | ff_cold, minimum gain | met |
+| Common-mode servo phase margin | at least 45 deg | 84.0 deg | ss_cold, minimum gain | met |
 | Model against transistors, maximum gain | at most 0.5 dB | 0.30 dB | ss_cold (tt 0.26) | met |
-| SNDR at 500 mVpp, 80 to 630 uApp, from the model (stretch) | at least 21.6 dB | 35.09 dB | ss_hot, 80 uApp | met |
-| SNDR at 500 mVpp, 80 to 630 uApp, on the transistors (`make levels`, no row) | 21.6 dB | 28.71 dB | ss_hot, 630 uApp | above |
+| SNDR at 500 mVpp, 80 to 630 uApp, from the model (stretch) | at least 21.6 dB | 35.00 dB | ss_hot, 630 uApp | met |
+| SNDR at 500 mVpp, 80 to 630 uApp, on the transistors (`make levels`, no row) | 21.6 dB | 27.92 dB | ss_hot, 630 uApp | above |
 | Drawn TIA pair alone, upper corner, 0.4 pF, followers as loads | at least 2.3 GHz | 2.40 GHz | ss_hot | met; DRC clean, LVS match (`signoff/tia_pair.toml`) |
-| Crossings: transimpedance, minimum / maximum gain | at most 58 / at least 76 dBOhm | 56.46 / 76.69 | ss, -20 C, 1.32 V, high passives / ff_hot | met |
-| Crossings: upper -3 dB corner, 0.4 pF | at least 1.0 GHz | 0.884 GHz | ss, 85 C, 1.08 V, low resistors, maximum gain; it also fails at maximum gain with fast transistors at 1.08 and 1.14 V below 85 C, and with typical transistors at -20 C and 1.08 V | unmet, listed |
-| Crossings: peaking, gain extremes, 0.4 pF and 1 pF | at most 1 dB | 0.90 dB | ss, 85 C, 1.32 V, high passives, maximum gain, 0.4 pF | met |
-| Crossings: peaking, 13 pin voltages, 0.4 pF, high passives above 1.08 V | at most 1 dB | 2.26 dB | ff, -20 C, 1.32 V, high passives, 0.42 vdd | unmet, listed |
-| Crossings: HD3 at ff, -20 C, 1.32 V, high resistors | at most -30 dBc | -33.94 dBc | minimum gain | met |
-| Crossings: HD3 at sf and fs, 1.08 V | at most -30 dBc | -30.59 dBc | sf, -20 C, minimum gain | met |
-| Crossings: offset at ff, 85 C, 1.08 V, dark and lit | at most 15 mV | 3.5 mV | minimum gain | met |
+| Crossings: transimpedance, minimum / maximum gain | at most 58 / at least 76 dBOhm | 56.45 / 76.49 | ss, -20 C, 1.32 V, high passives / ff_hot | met |
+| Crossings: upper -3 dB corner, 0.4 pF | at least 1.0 GHz | 0.904 GHz | ss, 85 C, 1.08 V, low resistors, maximum gain; the crossing sweep in the design notes also finds it under 1.0 GHz at maximum gain with fast transistors and low passives at 1.08 V and at 1.14 V below 85 C, fs with typical passives at 1.08 V below 85 C, ss with typical passives at 1.08 V, and with low passives ss up to 1.26 V, tt up to 1.2 V, fs up to 1.32 V and sf up to 1.14 V | unmet, listed |
+| Crossings: peaking, gain extremes, 0.4 pF and 1 pF | at most 1 dB | 0.78 dB | ss, -20 C, 1.32 V, high passives, maximum gain, 0.4 pF | met |
+| Crossings: peaking, 13 pin voltages, 0.4 pF, high passives above 1.08 V | at most 1 dB | 2.16 dB | ss, -20 C, 1.32 V, high passives, 0.42 vdd | unmet, listed |
+| Crossings: HD3 at ff, -20 C, 1.32 V, high resistors | at most -30 dBc | -34.12 dBc | minimum gain | met |
+| Crossings: HD3 at sf and fs, 1.08 V | at most -30 dBc | -30.61 dBc | sf, -20 C, minimum gain | met |
+| Crossings: offset at ff, 85 C, 1.08 V, dark and lit | at most 15 mV | 3.4 mV | minimum gain | met |
 
 The transistor SNDR row is printed by `make levels` (doc/levels.md) and judged by no row; the model's SNDR row is the specification's stretch row, and the model holds no even-order term, so it reads about 7 dB above the transistors at 630 uApp. The pin-step settling of `make gain_step` (doc/gain_step.md) is in the datasheet.
 
-signoff's own table calls these figures "on the schematic", because every cell but tia_pair is a schematic; the TIA in them is the extracted layout. The chain's run ends SIGNOFF OPEN: every row that fails there is on the pending list, and its planted fault is caught (VGA stage 1's triode gain device with its gate on the source midpoint instead of its control node, which the maximum-gain transimpedance row catches at 67.0 to 69.7 dBOhm over the four corners). The crossings' run ends SIGNOFF OPEN as well. The drawn TIA pair's own run ends SIGNOFF PASS, with its two planted faults caught (a replica feedback resistor wired to the signal side, caught by LVS, and a peaking path with one inversion, caught by its row). Each open item and its reason is in `signoff/pending`, which `make test` prints. The design review table and the design notes, both in doc/, hold the runs behind each figure and the attempts on the unmet rows.
+signoff's own table calls these figures "on the schematic", because every cell but tia_pair is a schematic; the TIA in them is the extracted layout. The chain's run ends SIGNOFF OPEN: every row that fails there is on the pending list, and its planted fault is caught (VGA stage 1's triode gain device with its gate on the source midpoint instead of its control node, which the maximum-gain transimpedance row catches at 66.9 to 69.5 dBOhm over the four corners). The crossings' run ends SIGNOFF OPEN as well. The drawn TIA pair's own run ends SIGNOFF PASS, with its two planted faults caught (a replica feedback resistor wired to the signal side, caught by LVS, and a peaking path with one inversion, caught by its row). Each open item and its reason is in `signoff/pending`, which `make test` prints. The design review table and the design notes, both in doc/, hold the runs behind each figure and the attempts on the unmet rows.
 
 ![Drawn TIA pair](doc/tia_pair_layout.png)
 

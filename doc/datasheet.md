@@ -10,10 +10,10 @@ The input stage is a transconductance-peaking TIA after "Linear Analog Front-End
 
 | Pin | Direction | Description |
 |---|---|---|
-| iin | input | Photodiode anode. The photocurrent flows into the pin, which sits at 0.51 to 0.59 V. |
+| iin | input | Photodiode anode. The photocurrent flows into the pin, which sits at 0.50 to 0.59 V. |
 | vgain | analog input | Gain control, driven through 10 kOhm. The gain controller reads the pin as a fraction of vdd, from 0 for minimum gain to 1 for maximum gain, through an rhigh divider to vss. With the pin at vdd it draws 682 nA at tt (1.2 V over 1.76 MOhm) and 442 nA at ss_cold (1.08 V over 2.44 MOhm), which drops at most 6.8 mV across the source. At 0 V the pin current is at most 0.022 nA either way. |
 | ibias | input | 50 uA sourced into the pin. |
-| outp, outn | output | Differential output into 200 fF. The ADC sees a common mode of 0.23 to 0.50 V over the locked corners (0.36 V at tt). |
+| outp, outn | output | Differential output into 200 fF. The ADC sees a common mode of 0.22 to 0.50 V over the locked corners (0.36 V at tt). |
 | vdd, vss | supply | 1.08 to 1.32 V, ground. |
 
 The levels of iin, outp and outn are the operating points at maximum gain in the dark from the model bench of sign-off run malift at tt, ss_hot, ss_cold and ff_cold, kept as vin and vcm in the model cards below. The current of vgain comes from `make gain_step` of 2026-12-21 (doc/gain_step.md).
@@ -50,8 +50,10 @@ The levels of iin, outp and outn are the operating points at maximum gain in the
 | ss_hot_high_supply | ss | 1.32 | 85 | wcs | wcs | wcs | 200 nA | crossings |
 | ss_cold_high_supply | ss | 1.32 | -20 | wcs | wcs | wcs | 1 nA | crossings |
 | ss_typ_supply | ss | 1.2 | 27 | wcs | wcs | wcs | 10 nA | crossings |
+| tt_low_supply | tt | 1.08 | 27 | typ | typ | typ | 10 nA | crossings |
+| ff_cold_typ_supply | ff | 1.2 | -20 | bcs | bcs | bcs | 1 nA | crossings |
 
-The locked corners are those of sign-off run malift: tt, ss_hot, ss_cold and ff_cold. Sign-off run crossings holds 12 crossings, a selection of the combinations of the ranges that no locked corner covers, not all of them: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply and ss_typ_supply. The passives take the kit's typical (typ), worst-case speed (wcs) and best-case speed (bcs) corners.
+The locked corners are those of sign-off run malift: tt, ss_hot, ss_cold and ff_cold. Sign-off run crossings holds 14 crossings, a selection of the combinations of the ranges that no locked corner covers, not all of them: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply, tt_low_supply and ff_cold_typ_supply. The passives take the kit's typical (typ), worst-case speed (wcs) and best-case speed (bcs) corners.
 
 ## Block diagram
 
@@ -83,81 +85,81 @@ Sign-off run malift of 2026-12-21 at tt, ss_hot, ss_cold and ff_cold, verdict OP
 
 | Row | Limit | Typical (tt) | Worst | Where | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Midband transimpedance at minimum gain, 0.4 pF | at most 58 dBOhm | 54.6 dBOhm | 57.54 dBOhm | ss_hot cpd=4e-13 gain=0 | +0.463 dBOhm | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Midband transimpedance at maximum gain, 0.4 pF | at least 76 dBOhm | 80.9 dBOhm | 80.67 dBOhm | ss_hot cpd=4e-13 gain=1 | +4.67 dBOhm | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Lower -3 dB corner at both gain extremes, 0.4 pF | at most 200 kHz | 15.52 kHz (worse of 2, cpd=4e-13 gain=1) | 32.12 kHz | ff_cold cpd=4e-13 gain=1 | +168 kHz | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Upper -3 dB corner at both gain extremes, 0.4 pF, extracted TIA in the chain | at least 1 GHz | 1.045 GHz (worse of 2, cpd=4e-13 gain=1) | 1.01 GHz | ss_cold cpd=4e-13 gain=1 | +0.0101 GHz | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Peaking above midband at both gain extremes, 0.4 pF and 1 pF | at most 1 dB | 0.06317 dB (worst of 4, cpd=1e-12 gain=1) | 0.3109 dB | ss_hot cpd=4e-13 gain=1 | +0.689 dB | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| HD3 of a 200 MHz tone at 500 mVpp differential output, both gain extremes | at most -30 dBc | -38.72 dBc (worse of 2, cpd=4e-13 gain=0) | -32.93 dBc | ss_cold cpd=4e-13 gain=0 | +2.93 dBc | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Input-referred noise, output noise integrated to 1 GHz over midband transimpedance, maximum gain | at most 0.45 uA | 0.3815 uA | 0.4106 uA | ss_hot cpd=4e-13 gain=1 | +0.0394 uA | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Output offset after the cancellation loop, untrimmed, every mismatch sample | at most 15 mV | 6.874 mV (worst of 40, cpd=4e-13 gain=1 sample 10) | 8.749 mV | ss_hot cpd=4e-13 gain=1 sample 10 | +6.25 mV | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Supply power from a transient, maximum gain | at most 45 mW | 35.45 mW | 35.45 mW | tt cpd=4e-13 gain=1 | +9.55 mW | met | transistors, extracted TIA in the chain | malift: tt |
-| Whole chain on transistors, 80 uApp 200 MHz photocurrent at maximum gain, output swing | at least 400 mV | 789 mV | 789 mV | tt cpd=4e-13 gain=1 | +389 mV | met | transistors, extracted TIA in the chain | malift: tt |
-| Whole chain on transistors, 80 uApp 200 MHz photocurrent at maximum gain, output swing | at least 400 mV | 789 mV | 757.8 mV | ss_hot cpd=4e-13 gain=1 | +358 mV | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Phase margin of the shunt-feedback loop of the signal TIA, 0.4 pF and 1 pF | at least 45 deg | 81.91 deg (worst of 4, cpd=4e-13) | 75.72 deg | ss_cold cpd=4e-13 | +30.7 deg | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Phase margin of the offset cancellation loop at both gain extremes | at least 45 deg | 90.31 deg (worse of 2, gain=0) | 88.85 deg | ss_cold gain=0 | +43.8 deg | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Phase margin of the common-mode servo of the offset transconductor at both gain extremes | at least 45 deg | 86.47 deg (worse of 2, gain=0) | 83.89 deg | ff_cold gain=0 | +38.9 deg | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Verilog-A model against the transistors, midband transimpedance at maximum gain | at most 0.5 dB | 0.2648 dB | 0.3022 dB | ss_cold | +0.198 dB | met | model against transistors | malift: tt, ss_hot, ss_cold, ff_cold |
-| SNDR at 500 mVpp output for inputs of 80 to 630 uApp, from the model | at least 21.6 dB | 35.7 dB | 35.09 dB | ss_hot | +13.5 dB | met (stretch) | model | malift: tt, ss_hot, ss_cold, ff_cold |
-| Upper -3 dB corner with 0.4 pF at 13 pin voltages from 0 to vdd | at least 1 GHz | 0.9828 GHz (worst of 13, cpd=4e-13 gain=0.5) | 0.933 GHz | ss_hot cpd=4e-13 gain=0.3333 | -0.067 GHz | unmet, listed | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Peaking over the whole response with 0.4 pF at 13 pin voltages from 0 to vdd | at most 1 dB | 0.4589 dB (worst of 13, cpd=4e-13 gain=0.3333) | 1.035 dB | ss_cold cpd=4e-13 gain=0.3333 | -0.0346 dB | unmet, listed | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Peaking over the whole response with 1 pF at five pin voltages from 0 to vdd | at most 1 dB | 0.06773 dB (worst of 5, cpd=1e-12 gain=0.5) | 0.3352 dB | ss_hot cpd=1e-12 gain=0.25 | +0.665 dB | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| HD3 of a 200 MHz tone at 500 mVpp output for inputs of 630 and 200 uApp, gain pin found on the transistors | at most -30 dBc | -38.06 dBc (worse of 2, cpd=4e-13 ipp=0.00063) | -34.58 dBc | ss_cold cpd=4e-13 ipp=0.00063 | +4.58 dBc | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Midband transimpedance at minimum gain, 0.4 pF | at most 58 dBOhm | 54.59 dBOhm | 57.75 dBOhm | ss_hot cpd=4e-13 gain=0 | +0.252 dBOhm | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Midband transimpedance at maximum gain, 0.4 pF | at least 76 dBOhm | 80.73 dBOhm | 80.45 dBOhm | ss_hot cpd=4e-13 gain=1 | +4.45 dBOhm | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Lower -3 dB corner at both gain extremes, 0.4 pF | at most 200 kHz | 14.9 kHz (worse of 2, cpd=4e-13 gain=1) | 30.67 kHz | ff_cold cpd=4e-13 gain=1 | +169 kHz | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Upper -3 dB corner at both gain extremes, 0.4 pF, extracted TIA in the chain | at least 1 GHz | 1.069 GHz (worse of 2, cpd=4e-13 gain=1) | 1.034 GHz | ss_hot cpd=4e-13 gain=1 | +0.0336 GHz | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Peaking above midband at both gain extremes, 0.4 pF and 1 pF | at most 1 dB | 0.09171 dB (worst of 4, cpd=1e-12 gain=1) | 0.2065 dB | ss_hot cpd=4e-13 gain=1 | +0.794 dB | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| HD3 of a 200 MHz tone at 500 mVpp differential output, both gain extremes | at most -30 dBc | -39.05 dBc (worse of 2, cpd=4e-13 gain=0) | -32.69 dBc | ss_cold cpd=4e-13 gain=0 | +2.69 dBc | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Input-referred noise, output noise integrated to 1 GHz over midband transimpedance, maximum gain | at most 0.45 uA | 0.3823 uA | 0.4104 uA | ss_hot cpd=4e-13 gain=1 | +0.0396 uA | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Output offset after the cancellation loop, untrimmed, every mismatch sample | at most 15 mV | 6.865 mV (worst of 40, cpd=4e-13 gain=1 sample 10) | 8.743 mV | ss_hot cpd=4e-13 gain=1 sample 10 | +6.26 mV | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Supply power from a transient, maximum gain | at most 45 mW | 35.22 mW | 35.22 mW | tt cpd=4e-13 gain=1 | +9.78 mW | met | transistors, extracted TIA in the chain | malift: tt |
+| Whole chain on transistors, 80 uApp 200 MHz photocurrent at maximum gain, output swing | at least 400 mV | 777.5 mV | 777.5 mV | tt cpd=4e-13 gain=1 | +378 mV | met | transistors, extracted TIA in the chain | malift: tt |
+| Whole chain on transistors, 80 uApp 200 MHz photocurrent at maximum gain, output swing | at least 400 mV | 777.5 mV | 743.6 mV | ss_hot cpd=4e-13 gain=1 | +344 mV | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Phase margin of the shunt-feedback loop of the signal TIA, 0.4 pF and 1 pF | at least 45 deg | 81.86 deg (worst of 4, cpd=4e-13) | 75.6 deg | ss_cold cpd=4e-13 | +30.6 deg | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Phase margin of the offset cancellation loop at both gain extremes | at least 45 deg | 90.31 deg (worse of 2, gain=0) | 88.84 deg | ss_cold gain=0 | +43.8 deg | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Phase margin of the common-mode servo of the offset transconductor at both gain extremes | at least 45 deg | 86.61 deg (worse of 2, gain=0) | 83.99 deg | ss_cold gain=0 | +39 deg | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Verilog-A model against the transistors, midband transimpedance at maximum gain | at most 0.5 dB | 0.2601 dB | 0.3026 dB | ss_cold | +0.197 dB | met | model against transistors | malift: tt, ss_hot, ss_cold, ff_cold |
+| SNDR at 500 mVpp output for inputs of 80 to 630 uApp, from the model | at least 21.6 dB | 35.67 dB | 35 dB | ss_hot | +13.4 dB | met (stretch) | model | malift: tt, ss_hot, ss_cold, ff_cold |
+| Upper -3 dB corner with 0.4 pF at 13 pin voltages from 0 to vdd | at least 1 GHz | 1.009 GHz (worst of 13, cpd=4e-13 gain=0.5) | 0.9548 GHz | ss_hot cpd=4e-13 gain=0.3333 | -0.0452 GHz | unmet, listed | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Peaking over the whole response with 0.4 pF at 13 pin voltages from 0 to vdd | at most 1 dB | 0.4133 dB (worst of 13, cpd=4e-13 gain=0.3333) | 1.001 dB | ss_cold cpd=4e-13 gain=0.3333 | -0.0014 dB | unmet, listed | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Peaking over the whole response with 1 pF at five pin voltages from 0 to vdd | at most 1 dB | 0.09171 dB (worst of 5, cpd=1e-12 gain=1) | 0.2517 dB | ss_hot cpd=1e-12 gain=0.25 | +0.748 dB | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| HD3 of a 200 MHz tone at 500 mVpp output for inputs of 630 and 200 uApp, gain pin found on the transistors | at most -30 dBc | -38.12 dBc (worse of 2, cpd=4e-13 ipp=0.00063) | -34.16 dBc | ss_cold cpd=4e-13 ipp=0.00063 | +4.16 dBc | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
 
 Worst figure of each row at each corner of sign-off run malift, in the row's unit:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| transimpedance_min_gain | at most 58 dBOhm | 54.6 | 57.54 | 56.55 | 53.21 |
-| transimpedance_max_gain | at least 76 dBOhm | 80.9 | 80.67 | 83.31 | 80.81 |
-| passband_low | at most 200 kHz | 15.52 | 8.43 | 19.1 | 32.12 |
-| passband_high | at least 1 GHz | 1.045 | 1.016 | 1.01 | 1.029 |
-| peaking | at most 1 dB | 0.06317 | 0.3109 | 0.2576 | 0.07815 |
-| hd3 | at most -30 dBc | -38.72 | -33.84 | -32.93 | -33.91 |
-| input_noise | at most 0.45 uA | 0.3815 | 0.4106 | 0.3448 | 0.3585 |
-| output_offset | at most 15 mV | 6.874 | 8.749 | 6.297 | 5.547 |
-| power | at most 45 mW | 35.45 | not run | not run | not run |
-| function_typical | at least 400 mV | 789 | not run | not run | not run |
-| function | at least 400 mV | 789 | 757.8 | 855.1 | 759.7 |
-| tia_phase_margin | at least 45 deg | 81.91 | 78.9 | 75.72 | 82.15 |
-| offset_loop_phase_margin | at least 45 deg | 90.31 | 90.21 | 88.85 | 89.76 |
-| cm_loop_phase_margin | at least 45 deg | 86.47 | 89.51 | 83.93 | 83.89 |
-| model_agreement | at most 0.5 dB | 0.2648 | 0.274 | 0.3022 | 0.1825 |
-| sndr | at least 21.6 dB | 35.7 | 35.09 | 35.53 | 35.43 |
-| passband_high_pins | at least 1 GHz | 0.9828 | 0.933 | 0.9573 | 0.9825 |
-| peaking_pins | at most 1 dB | 0.4589 | 0.7253 | 1.035 | 0.1361 |
-| peaking_pins_1pf | at most 1 dB | 0.06773 | 0.3352 | 0.3044 | 0.07815 |
-| hd3_levels | at most -30 dBc | -38.06 | -34.99 | -34.58 | -38.47 |
+| transimpedance_min_gain | at most 58 dBOhm | 54.59 | 57.75 | 56.59 | 53.21 |
+| transimpedance_max_gain | at least 76 dBOhm | 80.73 | 80.45 | 83.1 | 80.63 |
+| passband_low | at most 200 kHz | 14.9 | 8.086 | 18.39 | 30.67 |
+| passband_high | at least 1 GHz | 1.069 | 1.034 | 1.034 | 1.057 |
+| peaking | at most 1 dB | 0.09171 | 0.2065 | 0.1977 | 0.1031 |
+| hd3 | at most -30 dBc | -39.05 | -33.46 | -32.69 | -34.12 |
+| input_noise | at most 0.45 uA | 0.3823 | 0.4104 | 0.3466 | 0.3597 |
+| output_offset | at most 15 mV | 6.865 | 8.743 | 6.293 | 5.532 |
+| power | at most 45 mW | 35.22 | not run | not run | not run |
+| function_typical | at least 400 mV | 777.5 | not run | not run | not run |
+| function | at least 400 mV | 777.5 | 743.6 | 845.7 | 749.6 |
+| tia_phase_margin | at least 45 deg | 81.86 | 78.81 | 75.6 | 82.1 |
+| offset_loop_phase_margin | at least 45 deg | 90.31 | 90.23 | 88.84 | 89.77 |
+| cm_loop_phase_margin | at least 45 deg | 86.61 | 89.58 | 83.99 | 84.06 |
+| model_agreement | at most 0.5 dB | 0.2601 | 0.2629 | 0.3026 | 0.1804 |
+| sndr | at least 21.6 dB | 35.67 | 35 | 35.41 | 35.59 |
+| passband_high_pins | at least 1 GHz | 1.009 | 0.9548 | 0.985 | 1.011 |
+| peaking_pins | at most 1 dB | 0.4133 | 0.6127 | 1.001 | 0.1245 |
+| peaking_pins_1pf | at most 1 dB | 0.09171 | 0.2517 | 0.2328 | 0.1031 |
+| hd3_levels | at most -30 dBc | -38.12 | -34.36 | -34.16 | -38.47 |
 
 ## Results at the crossings of the ranges
 
-Sign-off run crossings of 2026-12-21 at ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply and ss_typ_supply, verdict OPEN.
+Sign-off run crossings of 2026-12-21 at ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply, tt_low_supply and ff_cold_typ_supply, verdict OPEN.
 
 | Row | Limit | Typical (tt) | Worst | Where | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Midband transimpedance at minimum gain at every crossing | at most 58 dBOhm | not run at tt | 56.46 dBOhm | ss_cold_high_supply cpd=4e-13 gain=0 | +1.54 dBOhm | met | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply |
-| Midband transimpedance at maximum gain at every crossing | at least 76 dBOhm | not run at tt | 76.69 dBOhm | ff_hot cpd=4e-13 gain=1 | +0.688 dBOhm | met | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply |
-| Lower -3 dB corner at both gain extremes at every crossing | at most 200 kHz | not run at tt | 34.51 kHz | ff_cold_high_res cpd=4e-13 gain=1 | +165 kHz | met | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply |
-| Upper -3 dB corner at both gain extremes at every crossing | at least 1 GHz | not run at tt | 0.884 GHz | ss_hot_low_res cpd=4e-13 gain=1 | -0.116 GHz | unmet, listed | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply |
-| Peaking over the whole response at both gain extremes, 0.4 pF and 1 pF, at every crossing | at most 1 dB | not run at tt | 0.9039 dB | ss_hot_high_supply cpd=4e-13 gain=1 | +0.0961 dB | met | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply |
-| HD3 of a 200 MHz tone at 500 mVpp output, both gain extremes, fast transistors at -20 C and 1.32 V with high resistors | at most -30 dBc | not run at tt | -33.94 dBc | ff_cold_high_res cpd=4e-13 gain=0 | +3.94 dBc | met | transistors, extracted TIA in the chain | crossings: ff_cold_high_res |
-| Output offset in the dark and at the light for 500 mVpp, minimum gain, fast transistors at 85 C and 1.08 V | at most 15 mV | not run at tt | 3.506 mV | ff_hot cpd=4e-13 gain=0 | +11.5 mV | met | transistors, extracted TIA in the chain | crossings: ff_hot |
-| HD3 of a 200 MHz tone at 500 mVpp output, both gain extremes, skewed process at 1.08 V, cold and hot | at most -30 dBc | not run at tt | -30.59 dBc | sf_cold cpd=4e-13 gain=0 | +0.59 dBc | met | transistors, extracted TIA in the chain | crossings: sf_cold, sf_hot, fs_cold, fs_hot |
-| Peaking over the whole response with 0.4 pF at 13 pin voltages from 0 to vdd, high passives above 1.08 V | at most 1 dB | not run at tt | 2.257 dB | ff_cold_high_res cpd=4e-13 gain=0.4167 | -1.26 dB | unmet, listed | transistors, extracted TIA in the chain | crossings: ff_cold_high_res, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply |
+| Midband transimpedance at minimum gain at every crossing | at most 58 dBOhm | not run at tt | 56.45 dBOhm | ss_cold_high_supply cpd=4e-13 gain=0 | +1.55 dBOhm | met | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply, tt_low_supply, ff_cold_typ_supply |
+| Midband transimpedance at maximum gain at every crossing | at least 76 dBOhm | not run at tt | 76.49 dBOhm | ff_hot cpd=4e-13 gain=1 | +0.49 dBOhm | met | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply, tt_low_supply, ff_cold_typ_supply |
+| Lower -3 dB corner at both gain extremes at every crossing | at most 200 kHz | not run at tt | 32.48 kHz | ff_cold_high_res cpd=4e-13 gain=1 | +168 kHz | met | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply, tt_low_supply, ff_cold_typ_supply |
+| Upper -3 dB corner at both gain extremes at every crossing | at least 1 GHz | not run at tt | 0.9043 GHz | ss_hot_low_res cpd=4e-13 gain=1 | -0.0957 GHz | unmet, listed | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply, tt_low_supply, ff_cold_typ_supply |
+| Peaking over the whole response at both gain extremes, 0.4 pF and 1 pF, at every crossing | at most 1 dB | not run at tt | 0.7769 dB | ss_cold_high_supply cpd=4e-13 gain=1 | +0.223 dB | met | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply, tt_low_supply, ff_cold_typ_supply |
+| HD3 of a 200 MHz tone at 500 mVpp output, both gain extremes, fast transistors at -20 C and 1.32 V with high resistors | at most -30 dBc | not run at tt | -34.12 dBc | ff_cold_high_res cpd=4e-13 gain=0 | +4.12 dBc | met | transistors, extracted TIA in the chain | crossings: ff_cold_high_res |
+| Output offset in the dark and at the light for 500 mVpp, minimum gain, fast transistors at 85 C and 1.08 V | at most 15 mV | not run at tt | 3.43 mV | ff_hot cpd=4e-13 gain=0 | +11.6 mV | met | transistors, extracted TIA in the chain | crossings: ff_hot |
+| HD3 of a 200 MHz tone at 500 mVpp output, both gain extremes, skewed process at 1.08 V, cold and hot | at most -30 dBc | not run at tt | -30.61 dBc | sf_cold cpd=4e-13 gain=0 | +0.609 dBc | met | transistors, extracted TIA in the chain | crossings: sf_cold, sf_hot, fs_cold, fs_hot |
+| Peaking over the whole response with 0.4 pF at 13 pin voltages from 0 to vdd, high passives above 1.08 V | at most 1 dB | not run at tt | 2.156 dB | ss_cold_high_supply cpd=4e-13 gain=0.4167 | -1.16 dB | unmet, listed | transistors, extracted TIA in the chain | crossings: ff_cold_high_res, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply |
 
 Worst figure of each row at each corner of sign-off run crossings, in the row's unit:
 
-| Row | Limit | ss_hot_typ_res | ss_hot_low_res | ff_hot | ff_hot_high_res | ff_cold_high_res | sf_cold | sf_hot | fs_cold | fs_hot | ss_hot_high_supply | ss_cold_high_supply | ss_typ_supply |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| transimpedance_min_gain | at most 58 dBOhm | 55.86 | 53.99 | 52.18 | 55.1 | 55.67 | 53.86 | 53.17 | 55.45 | 55.31 | 55.94 | 56.46 | 56.38 |
-| transimpedance_max_gain | at least 76 dBOhm | 79.07 | 77.14 | 76.69 | 80.18 | 84.27 | 80.57 | 77.88 | 81.52 | 78.89 | 82.51 | 84.93 | 83.3 |
-| passband_low | at most 200 kHz | 8.982 | 9.397 | 3.849 | 1.398 | 34.51 | 15.22 | 3.781 | 25.26 | 8.315 | 11.77 | 26.7 | 16.46 |
-| passband_high | at least 1 GHz | 0.9527 | 0.884 | 0.9671 | 1.111 | 1.223 | 1.006 | 1.018 | 0.9584 | 0.9843 | 1.125 | 1.14 | 1.081 |
-| peaking | at most 1 dB | 0.123 | 0.1744 | 0.238 | 0.572 | 0.8827 | 0.09525 | 0.3035 | 0.04543 | 0.1341 | 0.9039 | 0.8428 | 0.5902 |
-| hd3_fast_cold_high_res | at most -30 dBc | not run | not run | not run | not run | -33.94 | not run | not run | not run | not run | not run | not run | not run |
-| output_offset_fast_hot_light | at most 15 mV | not run | not run | 3.506 | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| hd3_skewed | at most -30 dBc | not run | not run | not run | not run | not run | -30.59 | -31.54 | -33.94 | -34.04 | not run | not run | not run |
-| peaking_pins_high_passives | at most 1 dB | not run | not run | not run | not run | 2.257 | not run | not run | not run | not run | 1.628 | 2.167 | 1.583 |
+| Row | Limit | ss_hot_typ_res | ss_hot_low_res | ff_hot | ff_hot_high_res | ff_cold_high_res | sf_cold | sf_hot | fs_cold | fs_hot | ss_hot_high_supply | ss_cold_high_supply | ss_typ_supply | tt_low_supply | ff_cold_typ_supply |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| transimpedance_min_gain | at most 58 dBOhm | 56.04 | 54.13 | 52.16 | 55.12 | 55.67 | 53.85 | 53.18 | 55.45 | 55.43 | 55.92 | 56.45 | 56.36 | 54.66 | 53.27 |
+| transimpedance_max_gain | at least 76 dBOhm | 78.86 | 76.94 | 76.49 | 80.01 | 84.1 | 80.38 | 77.67 | 81.34 | 78.72 | 82.33 | 84.73 | 83.11 | 79.86 | 80.04 |
+| passband_low | at most 200 kHz | 8.716 | 9.173 | 3.314 | 1.257 | 32.48 | 14.53 | 3.298 | 24.36 | 7.948 | 11.33 | 25.74 | 15.85 | 12.46 | 25.95 |
+| passband_high | at least 1 GHz | 0.9702 | 0.9043 | 0.9833 | 1.128 | 1.252 | 1.027 | 1.033 | 0.9828 | 1.002 | 1.153 | 1.171 | 1.108 | 1.009 | 1.011 |
+| peaking | at most 1 dB | 0.1404 | 0.1864 | 0.2572 | 0.3956 | 0.7323 | 0.1164 | 0.3231 | 0.07015 | 0.1529 | 0.769 | 0.7769 | 0.502 | 0.1227 | 0.1214 |
+| hd3_fast_cold_high_res | at most -30 dBc | not run | not run | not run | not run | -34.12 | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| output_offset_fast_hot_light | at most 15 mV | not run | not run | 3.43 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| hd3_skewed | at most -30 dBc | not run | not run | not run | not run | not run | -30.61 | -31.3 | -33.93 | -34.12 | not run | not run | not run | not run | not run |
+| peaking_pins_high_passives | at most 1 dB | not run | not run | not run | not run | 2.14 | not run | not run | not run | not run | 1.483 | 2.156 | 1.515 | not run | not run |
 
 ## Drawn TIA pair
 
@@ -181,7 +183,7 @@ The drawn TIA pair, pictured by make picture from the built GDS. In sign-off run
 
 ![Transimpedance against frequency](datasheet/transimpedance.png)
 
-From the ac bench of sign-off run malift at tt and ss_cold (the corner of the least upper -3 dB corner, row passband_high), 0.4 pF, on the transistors with the extracted TIA in the chain.
+From the ac bench of sign-off run malift at tt and ss_hot (the corner of the least upper -3 dB corner, row passband_high), 0.4 pF, on the transistors with the extracted TIA in the chain.
 
 The gain controller compares a third of vgain, taken by an rhigh divider, with thresholds divided down from vdd, so the gain follows vgain as a fraction of vdd. It sources a control current into the gate node of each VGA stage's triode gain device. A replica diode of that device and a 0.5 pF bootstrap capacitor hold the gate node on the stage's source midpoint, so the overdrive follows the control current rather than the threshold, and the signal does not modulate it. Stage 2 turns on over the lower part of the pin range, with half its control current at 0.55 vdd, and stage 1 over the upper part, with half at 0.85 vdd. A 90 um switch on the same gate joins 0.43 pF to each source as the gain device turns on, which holds the band between the gain extremes. A cross-coupled PMOS pair beside each stage's bleeders adds shunt peaking above about 0.5 GHz. In stage 2 it runs at 40 to 60% of its current near minimum gain, and a copy of the replica diode restores it as the gain device begins to conduct.
 
@@ -193,49 +195,49 @@ Midband transimpedance (dBOhm) at 100 MHz with 0.4 pF, from the band bench of si
 
 | vgain / vdd | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 0 | 54.60 | 57.54 | 56.55 | 53.21 |
-| 0.0833 | 54.60 | 57.54 | 56.55 | 53.21 |
-| 0.1667 | 61.52 | 64.04 | 62.51 | 55.40 |
-| 0.25 | 64.56 | 69.08 | 66.29 | 62.30 |
-| 0.3333 | 66.01 | 73.44 | 67.89 | 64.71 |
-| 0.4167 | 72.32 | 76.21 | 72.40 | 65.85 |
-| 0.5 | 76.24 | 77.95 | 77.87 | 72.28 |
-| 0.5833 | 78.43 | 79.02 | 80.53 | 76.95 |
-| 0.6667 | 79.60 | 79.69 | 81.89 | 79.08 |
-| 0.75 | 80.23 | 80.11 | 82.60 | 80.03 |
-| 0.8333 | 80.58 | 80.38 | 82.98 | 80.47 |
-| 0.9167 | 80.79 | 80.56 | 83.19 | 80.69 |
-| 1 | 80.90 | 80.67 | 83.31 | 80.81 |
+| 0 | 54.59 | 57.75 | 56.59 | 53.21 |
+| 0.0833 | 54.59 | 57.76 | 56.59 | 53.21 |
+| 0.1667 | 61.48 | 63.97 | 62.46 | 55.41 |
+| 0.25 | 64.49 | 68.96 | 66.19 | 62.26 |
+| 0.3333 | 65.92 | 73.29 | 67.78 | 64.63 |
+| 0.4167 | 72.21 | 76.04 | 72.26 | 65.77 |
+| 0.5 | 76.11 | 77.76 | 77.70 | 72.17 |
+| 0.5833 | 78.28 | 78.82 | 80.34 | 76.81 |
+| 0.6667 | 79.45 | 79.49 | 81.69 | 78.93 |
+| 0.75 | 80.07 | 79.90 | 82.39 | 79.86 |
+| 0.8333 | 80.42 | 80.17 | 82.77 | 80.30 |
+| 0.9167 | 80.62 | 80.34 | 82.98 | 80.52 |
+| 1 | 80.73 | 80.45 | 83.10 | 80.63 |
 
 Upper -3 dB corner (GHz) and peaking over the whole response (dB) with 0.4 pF, rows passband_high_pins and peaking_pins of sign-off run malift:
 
 | vgain / vdd | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 0 | 1.286 GHz, 0.02 dB | 1.050 GHz, 0.08 dB | 1.351 GHz, 0.26 dB | 1.479 GHz, 0.02 dB |
-| 0.0833 | 1.288 GHz, 0.02 dB | 1.053 GHz, 0.09 dB | 1.352 GHz, 0.26 dB | 1.480 GHz, 0.02 dB |
-| 0.1667 | 1.025 GHz, 0.03 dB | 1.019 GHz, 0.70 dB | 1.080 GHz, 0.50 dB | 1.246 GHz, 0.14 dB |
-| 0.25 | 1.114 GHz, 0.27 dB | 0.937 GHz, 0.73 dB | 1.068 GHz, 0.70 dB | 1.079 GHz, 0.04 dB |
-| 0.3333 | 1.150 GHz, 0.46 dB | 0.933 GHz, 0.50 dB | 1.086 GHz, 1.03 dB | 1.212 GHz, 0.02 dB |
-| 0.4167 | 1.009 GHz, 0.20 dB | 0.938 GHz, 0.31 dB | 0.987 GHz, 0.89 dB | 1.247 GHz, 0.04 dB |
-| 0.5 | 0.983 GHz, 0.04 dB | 0.954 GHz, 0.29 dB | 0.957 GHz, 0.35 dB | 1.045 GHz, 0.03 dB |
-| 0.5833 | 0.995 GHz, 0.04 dB | 0.973 GHz, 0.29 dB | 0.963 GHz, 0.24 dB | 0.982 GHz, 0.06 dB |
-| 0.6667 | 1.015 GHz, 0.04 dB | 0.990 GHz, 0.30 dB | 0.982 GHz, 0.24 dB | 0.999 GHz, 0.06 dB |
-| 0.75 | 1.029 GHz, 0.04 dB | 1.001 GHz, 0.31 dB | 0.996 GHz, 0.24 dB | 1.015 GHz, 0.06 dB |
-| 0.8333 | 1.037 GHz, 0.04 dB | 1.008 GHz, 0.31 dB | 1.004 GHz, 0.25 dB | 1.023 GHz, 0.06 dB |
-| 0.9167 | 1.042 GHz, 0.04 dB | 1.013 GHz, 0.31 dB | 1.008 GHz, 0.24 dB | 1.027 GHz, 0.06 dB |
-| 1 | 1.045 GHz, 0.04 dB | 1.016 GHz, 0.31 dB | 1.010 GHz, 0.24 dB | 1.029 GHz, 0.06 dB |
+| 0 | 1.337 GHz, 0.04 dB | 1.064 GHz, 0.05 dB | 1.418 GHz, 0.15 dB | 1.535 GHz, 0.03 dB |
+| 0.0833 | 1.339 GHz, 0.04 dB | 1.067 GHz, 0.05 dB | 1.419 GHz, 0.15 dB | 1.536 GHz, 0.03 dB |
+| 0.1667 | 1.045 GHz, 0.04 dB | 1.046 GHz, 0.56 dB | 1.110 GHz, 0.41 dB | 1.271 GHz, 0.12 dB |
+| 0.25 | 1.146 GHz, 0.21 dB | 0.960 GHz, 0.61 dB | 1.101 GHz, 0.63 dB | 1.100 GHz, 0.04 dB |
+| 0.3333 | 1.188 GHz, 0.41 dB | 0.955 GHz, 0.40 dB | 1.121 GHz, 1.00 dB | 1.252 GHz, 0.03 dB |
+| 0.4167 | 1.037 GHz, 0.17 dB | 0.958 GHz, 0.21 dB | 1.017 GHz, 0.85 dB | 1.291 GHz, 0.04 dB |
+| 0.5 | 1.009 GHz, 0.06 dB | 0.973 GHz, 0.18 dB | 0.985 GHz, 0.31 dB | 1.078 GHz, 0.04 dB |
+| 0.5833 | 1.019 GHz, 0.06 dB | 0.993 GHz, 0.19 dB | 0.989 GHz, 0.20 dB | 1.011 GHz, 0.07 dB |
+| 0.6667 | 1.039 GHz, 0.06 dB | 1.008 GHz, 0.20 dB | 1.007 GHz, 0.19 dB | 1.026 GHz, 0.08 dB |
+| 0.75 | 1.053 GHz, 0.06 dB | 1.019 GHz, 0.20 dB | 1.020 GHz, 0.20 dB | 1.041 GHz, 0.08 dB |
+| 0.8333 | 1.062 GHz, 0.06 dB | 1.026 GHz, 0.21 dB | 1.027 GHz, 0.20 dB | 1.050 GHz, 0.08 dB |
+| 0.9167 | 1.066 GHz, 0.06 dB | 1.031 GHz, 0.21 dB | 1.032 GHz, 0.20 dB | 1.054 GHz, 0.08 dB |
+| 1 | 1.069 GHz, 0.06 dB | 1.034 GHz, 0.21 dB | 1.034 GHz, 0.20 dB | 1.057 GHz, 0.08 dB |
 
 Peaking over the whole response (dB) with 1 pF, row peaking_pins_1pf of sign-off run malift:
 
 | vgain / vdd | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 0 | 0.05 | 0.06 | 0.01 | 0.04 |
-| 0.25 | 0.04 | 0.34 | 0.30 | 0.05 |
-| 0.5 | 0.07 | 0.05 | 0.02 | 0.05 |
-| 0.75 | 0.06 | 0.06 | 0.02 | 0.08 |
-| 1 | 0.06 | 0.06 | 0.02 | 0.08 |
+| 0 | 0.07 | 0.09 | 0.02 | 0.05 |
+| 0.25 | 0.06 | 0.25 | 0.23 | 0.06 |
+| 0.5 | 0.09 | 0.06 | 0.02 | 0.06 |
+| 0.75 | 0.09 | 0.06 | 0.03 | 0.10 |
+| 1 | 0.09 | 0.06 | 0.03 | 0.10 |
 
-We take the slope of the law between adjacent pins of the transimpedance table, on every step that reaches into the middle 80% of the pin range (0.1 to 0.9 vdd). The steepest step is 69 dB/V at tt (0.0833 to 0.1667 vdd), 72 dB/V at ss_hot (0.0833 to 0.1667 vdd), 66 dB/V at ss_cold (0.0833 to 0.1667 vdd) and 63 dB/V at ff_cold (0.1667 to 0.25 vdd), so noise on vgain's source turns into gain modulation at up to 72 dB/V. At one fraction of vdd the corners differ by at most 10.36 dB, at 0.4167 vdd, where ss_hot gives 76.21 dBOhm and ff_cold 65.85 dBOhm. Both figures come from the band bench of sign-off run malift.
+We take the slope of the law between adjacent pins of the transimpedance table, on every step that reaches into the middle 80% of the pin range (0.1 to 0.9 vdd). The steepest step is 69 dB/V at tt (0.0833 to 0.1667 vdd), 69 dB/V at ss_hot (0.0833 to 0.1667 vdd), 65 dB/V at ss_cold (0.0833 to 0.1667 vdd) and 62 dB/V at ff_cold (0.1667 to 0.25 vdd), so noise on vgain's source turns into gain modulation at up to 69 dB/V. At one fraction of vdd the corners differ by at most 10.27 dB, at 0.4167 vdd, where ss_hot gives 76.04 dBOhm and ff_cold 65.77 dBOhm. Both figures come from the band bench of sign-off run malift.
 
 ![Upper corner against vgain](datasheet/bandwidth.png)
 
@@ -261,32 +263,32 @@ SNDR is taken at 500 mVpp of output for each input level in both sources. In the
 
 | Corner | Input (uApp) | Pin (V) | HD3 (dBc) | HD2 (dBc) | SNDR, transistors (dB) | SNDR, model (dB) | Transistor run |
 |---|---|---|---|---|---|---|---|
-| tt | 80 | 0.600 | -40.17 | -63.43 | 34.34 | 35.70 | met |
-| tt | 126 | 0.498 | -40.25 | -60.98 | 35.46 | 37.83 | met |
-| tt | 200 | 0.430 | -40.58 | -54.31 | 36.14 | 39.13 | met |
-| tt | 317 | 0.280 | -40.87 | -46.16 | 37.09 | 39.71 | met |
-| tt | 500 | 0.171 | -47.25 | -40.08 | 38.20 | 39.79 | met |
-| tt | 630 | 0.144 | -38.06 | -39.83 | 35.49 | 39.66 | met |
-| ss_hot | 80 | 0.448 | -39.41 | -49.85 | 33.73 | 35.09 | met |
-| ss_hot | 126 | 0.328 | -39.26 | -46.34 | 34.68 | 37.00 | met |
-| ss_hot | 200 | 0.252 | -39.06 | -42.22 | 34.82 | 37.91 | met |
-| ss_hot | 317 | 0.181 | -37.97 | -37.02 | 33.41 | 37.81 | met |
-| ss_hot | 500 | 0.109 | -37.47 | -33.13 | 31.50 | 36.55 | met |
-| ss_hot | 630 | 0.095 | -34.99 | -30.08 | 28.71 | 35.37 | met |
-| ss_cold | 80 | 0.504 | -38.16 | -56.64 | 33.55 | 35.53 | met |
-| ss_cold | 126 | 0.446 | -38.23 | -52.08 | 34.28 | 37.06 | met |
-| ss_cold | 200 | 0.384 | -37.46 | -43.65 | 33.96 | 37.73 | met |
-| ss_cold | 317 | 0.211 | -38.22 | -40.37 | 35.05 | 37.62 | met |
-| ss_cold | 500 | 0.147 | -37.74 | -35.06 | 32.89 | 36.59 | met |
-| ss_cold | 630 | 0.132 | -34.58 | -31.89 | 29.87 | 35.58 | met |
-| ff_cold | 80 | 0.752 | -38.09 | -61.33 | 34.03 | 35.43 | met |
-| ff_cold | 126 | 0.662 | -38.12 | -59.53 | 34.94 | 37.15 | met |
-| ff_cold | 200 | 0.604 | -38.47 | -54.11 | 35.51 | 38.08 | met |
-| ff_cold | 317 | 0.418 | -38.24 | -44.28 | 35.64 | 38.36 | met |
-| ff_cold | 500 | 0.282 | -51.12 | -35.46 | 34.87 | 38.07 | met |
-| ff_cold | 630 | 0.246 | -41.25 | -33.31 | 32.49 | 37.66 | met |
+| tt | 80 | 0.605 | -40.16 | -61.88 | 34.35 | 35.67 | met |
+| tt | 126 | 0.500 | -40.22 | -58.84 | 35.45 | 37.81 | met |
+| tt | 200 | 0.432 | -40.56 | -52.85 | 36.11 | 39.14 | met |
+| tt | 317 | 0.284 | -40.69 | -45.00 | 36.82 | 39.75 | met |
+| tt | 500 | 0.172 | -47.60 | -38.66 | 37.25 | 39.89 | met |
+| tt | 630 | 0.144 | -38.12 | -38.16 | 34.82 | 39.81 | met |
+| ss_hot | 80 | 0.456 | -39.24 | -48.84 | 33.68 | 35.03 | met |
+| ss_hot | 126 | 0.332 | -39.04 | -45.38 | 34.55 | 36.92 | met |
+| ss_hot | 200 | 0.254 | -38.80 | -41.42 | 34.57 | 37.79 | met |
+| ss_hot | 317 | 0.184 | -37.53 | -36.34 | 32.93 | 37.62 | met |
+| ss_hot | 500 | 0.109 | -36.73 | -32.46 | 30.84 | 36.25 | met |
+| ss_hot | 630 | 0.095 | -34.36 | -29.23 | 27.92 | 35.00 | HD2 over the -30 dBc target |
+| ss_cold | 80 | 0.508 | -38.07 | -54.87 | 33.51 | 35.53 | met |
+| ss_cold | 126 | 0.448 | -38.10 | -50.45 | 34.20 | 37.02 | met |
+| ss_cold | 200 | 0.399 | -37.26 | -42.45 | 33.67 | 37.67 | met |
+| ss_cold | 317 | 0.214 | -37.76 | -39.36 | 34.50 | 37.53 | met |
+| ss_cold | 500 | 0.147 | -37.48 | -34.01 | 32.14 | 36.44 | met |
+| ss_cold | 630 | 0.132 | -34.16 | -30.65 | 28.92 | 35.41 | met |
+| ff_cold | 80 | 0.756 | -38.12 | -59.61 | 34.05 | 35.59 | met |
+| ff_cold | 126 | 0.664 | -38.13 | -57.00 | 34.94 | 37.26 | met |
+| ff_cold | 200 | 0.605 | -38.47 | -52.00 | 35.48 | 38.15 | met |
+| ff_cold | 317 | 0.423 | -38.05 | -43.16 | 35.35 | 38.42 | met |
+| ff_cold | 500 | 0.282 | -50.53 | -34.26 | 33.79 | 38.14 | met |
+| ff_cold | 630 | 0.246 | -41.43 | -32.08 | 31.47 | 37.75 | met |
 
-HD3, HD2 and the first SNDR column come from the transistors, with the extracted TIA in the chain, in `make levels` (doc/levels.md, from the hd3_level runs in build/levels). The last SNDR column comes from the Verilog-A model in the model bench of sign-off run malift. 24 of 24 transistor runs gave figures. On the transistors the worst HD3 is -34.58 dBc (ss_cold, 630 uApp), the worst HD2 -30.08 dBc (ss_hot, 630 uApp) and the least SNDR 28.71 dB (ss_hot, 630 uApp). The model's least SNDR is 35.09 dB (ss_hot, 80 uApp). The sndr row holds the model to at least 21.6 dB, and no row judges the transistors' SNDR or HD2.
+HD3, HD2 and the first SNDR column come from the transistors, with the extracted TIA in the chain, in `make levels` (doc/levels.md, from the hd3_level runs in build/levels). The last SNDR column comes from the Verilog-A model in the model bench of sign-off run malift. 24 of 24 transistor runs gave figures. On the transistors the worst HD3 is -34.16 dBc (ss_cold, 630 uApp), the worst HD2 -29.23 dBc (ss_hot, 630 uApp) and the least SNDR 27.92 dB (ss_hot, 630 uApp). The model's least SNDR is 35.00 dB (ss_hot, 630 uApp). The sndr row holds the model to at least 21.6 dB, and no row judges the transistors' SNDR or HD2.
 
 ## Output offset
 
@@ -305,12 +307,12 @@ The gain moves at the rate at which the control current charges each gate node's
 
 | Corner | Step | Transimpedance before (dBOhm) | Transimpedance after (dBOhm) | Settles to 0.5 dB (us) | Largest level departure (mV) | Level settles to 5 mV (us) | Status |
 |---|---|---|---|---|---|---|---|
-| tt | 0 to vdd/2 | 54.61 | 76.26 | 0.612 | 18.72 | 26.74 | settled |
-| tt | vdd to vdd/2 | 80.91 | 76.26 | 0.302 | -0.67 | 0.00 | settled |
-| ss_cold | 0 to vdd/2 | 56.56 | 77.88 | 1.112 | 10.29 | 14.78 | settled |
-| ss_cold | vdd to vdd/2 | 83.31 | 77.87 | 0.435 | -0.43 | 0.00 | settled |
+| tt | 0 to vdd/2 | 54.60 | 76.13 | 0.612 | 18.36 | 26.94 | settled |
+| tt | vdd to vdd/2 | 80.74 | 76.13 | 0.302 | -0.67 | 0.00 | settled |
+| ss_cold | 0 to vdd/2 | 56.60 | 77.70 | 1.110 | 10.01 | 14.50 | settled |
+| ss_cold | vdd to vdd/2 | 83.09 | 77.70 | 0.436 | -0.42 | 0.00 | settled |
 
-Both tables come from `make gain_step` of 2026-12-21 (doc/gain_step.md), on the whole chain with the extracted TIA and 0.4 pF. The transimpedance settles within 0.5 dB in at most 1.112 us (ss_cold, 0 to vdd/2), and the output level within 5 mV in at most 26.74 us (tt, 0 to vdd/2).
+Both tables come from `make gain_step` of 2026-12-21 (doc/gain_step.md), on the whole chain with the extracted TIA and 0.4 pF. The transimpedance settles within 0.5 dB in at most 1.110 us (ss_cold, 0 to vdd/2), and the output level within 5 mV in at most 26.94 us (tt, 0 to vdd/2).
 
 ## Verilog-A model
 
@@ -319,23 +321,23 @@ model/malift.va holds the gain law against vgain, the two pairs of upper poles t
 Corner tt, fitted by the model bench of sign-off run malift:
 
 ```spice
-.model malift_fit malift zt_max=15134.3255 k1=4.48169012 k2=4.14399335 b_deg=31.2307183 v_th1=0.134731734 v_th2=0.454371653 v_s=0.00797008197 f1_hi=1.12505435e+09 f1_lo=1.15912525e+09 f1_bow=-244274796 q1_hi=0.760736414 q1_lo=0.661187625 q1_bow=0.0646198759 f2_hi=1.88157098e+09 f2_lo=2.65817489e+09 f2_bow=188116788 q2_hi=0.569787784 q2_lo=1.50568178 q2_bow=0.0340634467 f_low_max=20878.274 low_exp=1.04235013 sn=8.76903372e-23 f_c=24708680.2 f_n=912098445 sv_out=4.10278917e-16 c3_in=35852.4934 c3_out=0.541040771 polarity=-1 vcm=0.364027 vin=0.517489
+.model malift_fit malift zt_max=14790.2452 k1=4.40911634 k2=4.10307674 b_deg=31.2054193 v_th1=0.134596952 v_th2=0.454311916 v_s=0.00791406007 f1_hi=1.18597186e+09 f1_lo=1.21794222e+09 f1_bow=-274718190 q1_hi=0.757754755 q1_lo=0.639212584 q1_bow=0.0665810131 f2_hi=1.84580635e+09 f2_lo=2.63556733e+09 f2_bow=203260907 q2_hi=0.560600728 q2_lo=1.48302937 q2_bow=0.0481274246 f_low_max=19986.9174 low_exp=1.03975995 sn=8.74280639e-23 f_c=24763727 f_n=902618733 sv_out=4.12377223e-16 c3_in=28040.1087 c3_out=0.541622887 polarity=-1 vcm=0.361438 vin=0.516359
 ```
 
 Corner ss_hot, fitted by the model bench of sign-off run malift:
 
 ```spice
-.model malift_fit malift zt_max=15258.1624 k1=10.0975593 k2=0.830800942 b_deg=31.3694443 v_th1=0.136157993 v_th2=0.333847762 v_s=0.0121751081 f1_hi=867315420 f1_lo=885423539 f1_bow=-131506043 q1_hi=0.740312366 q1_lo=0.690489392 q1_bow=0.142518398 f2_hi=1.37959217e+09 f2_lo=1.96738404e+09 f2_bow=26881347.2 q2_hi=1.02154325 q2_lo=1.47793503 q2_bow=-0.242217745 f_low_max=12163.5665 low_exp=1.02602049 sn=9.90238364e-23 f_c=16942457.9 f_n=859297706 sv_out=6.90165565e-16 c3_in=307079.403 c3_out=0.574259174 polarity=-1 vcm=0.233631 vin=0.519411
+.model malift_fit malift zt_max=14773.5021 k1=9.44333008 k2=0.83862108 b_deg=30.3465959 v_th1=0.137207212 v_th2=0.333249476 v_s=0.0125966815 f1_hi=887978947 f1_lo=918632785 f1_bow=-147061026 q1_hi=0.713988711 q1_lo=0.659741861 q1_bow=0.140273526 f2_hi=1.37902571e+09 f2_lo=1.93819712e+09 f2_bow=1743839.86 q2_hi=1.06051268 q2_lo=1.459476 q2_bow=-0.203074497 f_low_max=11572.771 low_exp=1.02715281 sn=9.87790331e-23 f_c=16963607.3 f_n=850507981 sv_out=7.18339705e-16 c3_in=343305.641 c3_out=0.583718399 polarity=-1 vcm=0.231862 vin=0.518098
 ```
 
 Corner ss_cold, fitted by the model bench of sign-off run malift:
 
 ```spice
-.model malift_fit malift zt_max=20037.3746 k1=4.51457492 k2=4.47676168 b_deg=37.4763603 v_th1=0.139599771 v_th2=0.437094787 v_s=0.0174320947 f1_hi=964107663 f1_lo=1.05679209e+09 f1_bow=-221249650 q1_hi=0.87394966 q1_lo=0.715077752 q1_bow=0.0768126987 f2_hi=2.10832511e+09 f2_lo=2.35452592e+09 f2_bow=2488201.93 q2_hi=0.504364512 q2_lo=1.73184183 q2_bow=0.128948847 f_low_max=25703.2159 low_exp=1.0704616 sn=6.79298066e-23 f_c=24991353.4 f_n=902441995 sv_out=4.50773541e-16 c3_in=236684.112 c3_out=0.642004025 polarity=-1 vcm=0.226307 vin=0.589703
+.model malift_fit malift zt_max=19448.5137 k1=4.36208807 k2=4.4459087 b_deg=37.4439727 v_th1=0.139927524 v_th2=0.437097571 v_s=0.0175478679 f1_hi=943734558 f1_lo=1.07412273e+09 f1_bow=-189947774 q1_hi=0.794213872 q1_lo=0.703259499 q1_bow=0.119444472 f2_hi=1.71758885e+09 f2_lo=2.31962815e+09 f2_bow=213159562 q2_hi=0.731950446 q2_lo=1.81160974 q2_bow=-0.0464781399 f_low_max=24588.8357 low_exp=1.06794234 sn=6.73712046e-23 f_c=25446638.5 f_n=880812374 sv_out=4.57369498e-16 c3_in=247405.81 c3_out=0.645715588 polarity=-1 vcm=0.22426 vin=0.588766
 ```
 
 Corner ff_cold, fitted by the model bench of sign-off run malift:
 
 ```spice
-.model malift_fit malift zt_max=13925.3911 k1=4.35725079 k2=4.69338675 b_deg=46.5061842 v_th1=0.245408469 v_th2=0.633474212 v_s=0.0258052249 f1_hi=1.31605936e+09 f1_lo=1.40279447e+09 f1_bow=-254376995 q1_hi=0.70581426 q1_lo=0.643077653 q1_bow=0.0146159314 f2_hi=2.54988541e+09 f2_lo=3.34907359e+09 f2_bow=281743437 q2_hi=0.440771185 q2_lo=1.50427296 q2_bow=0.00374192749 f_low_max=38270.1373 low_exp=1.10980515 sn=8.82233172e-23 f_c=25530697.8 f_n=1.14263476e+09 sv_out=3.14611916e-16 c3_in=87334.3513 c3_out=0.663250946 polarity=-1 vcm=0.503655 vin=0.505909
+.model malift_fit malift zt_max=13610.3784 k1=4.64021789 k2=4.28490545 b_deg=46.4776125 v_th1=0.633424813 v_th2=0.245096464 v_s=0.0258213134 f1_hi=1.37423689e+09 f1_lo=1.46408e+09 f1_bow=-279859828 q1_hi=0.717140164 q1_lo=0.62840343 q1_bow=0.0128142343 f2_hi=2.59164634e+09 f2_lo=3.33073324e+09 f2_bow=263170701 q2_hi=0.421738763 q2_lo=1.49350245 q2_bow=0.0185580438 f_low_max=36382.6473 low_exp=1.10443126 sn=9.87310445e-23 f_c=22543641.7 f_n=8.81048873e+14 sv_out=3.19560532e-16 c3_in=82712.6161 c3_out=0.661560876 polarity=-1 vcm=0.500844 vin=0.504931
 ```

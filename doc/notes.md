@@ -34,7 +34,7 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **More stage-2 tail current.** 11 to 25% more raised the upper corner 4 to 10% but lifted the minimum gain at ss_hot to 57.6 to 62 dBOhm, because at 1.08 V and 85 C the stage-2 tails sit in triode and their low output resistance shunts RS. Tails of 900 to 1200 um removed that tilt but cost 7% of bandwidth through their drain capacitance.
 - **Buffer density and bleeder shift.** A buffer of 200 um at 1.3 mA gave 1.3% more bandwidth than 220 um but left the sinks 90 mV over the tone at ss_cold. More bleeder-shift current (MS 11 um) lowered the minimum gain 0.4 to 0.7 dB, raised the light for 500 mVpp and took HD3 at ss_cold to -30.8 dBc.
 - **Follower current.** More follower current moved the chain's upper corner by less than 0.2%, so the follower is unchanged.
-- **Shunt peaking that grew with the supply.** With slow transistors and high passives the chain peaked 1.63 dB at minimum gain and 1.09 dB at maximum gain at 85 C and 1.32 V, 1.49 and 1.02 dB at -20 C and 1.32 V, and 1.12 dB at 27 C and 1.2 V, against 0.57 and 0.43 dB at ss_hot (crossings run before the change). Stage 2's tails sit in triode at 1.08 V and carry 1.33 mA at 85 C, 1.72 mA at 1.32 V. The bleeders and the cross pair take what the loads do not, so the cross pair's current rose from 0.35 to 0.52 mA, and with it the negative conductance that gives the slow corners their band at 1.08 V. Stage 2 alone peaked 1.47 dB at minimum gain there, and with the cross pair's coupling capacitors shrunk to 1 um it peaked 0.03 dB but the band at ss_hot fell to 0.875 GHz. The cross pair is now 54 um with 106 um bleeders, and near minimum gain a switched pull-up on its gate bias runs it at 40 to 60% of its current (the VGA stage 2 sheet). The closing run gives 0.90 dB at worst over the crossings' gain extremes.
+- **Shunt peaking that grew with the supply.** With slow transistors and high passives the chain peaked 1.63 dB at minimum gain and 1.09 dB at maximum gain at 85 C and 1.32 V, 1.49 and 1.02 dB at -20 C and 1.32 V, and 1.12 dB at 27 C and 1.2 V, against 0.57 and 0.43 dB at ss_hot (crossings run before the change). Stage 2's tails sit in triode at 1.08 V and carry 1.33 mA at 85 C, 1.72 mA at 1.32 V. The bleeders and the cross pair take what the loads do not, so the cross pair's current rose from 0.35 to 0.52 mA, and with it the negative conductance that gives the slow corners their band at 1.08 V. Stage 2 alone peaked 1.47 dB at minimum gain there, and with the cross pair's coupling capacitors shrunk to 1 um it peaked 0.03 dB but the band at ss_hot fell to 0.875 GHz. The cross pair became 54 um with 106 um bleeders (the bleeders went back to 100 um in the next change, below), and near minimum gain a switched pull-up on its gate bias runs it at 40 to 60% of its current (the VGA stage 2 sheet). The closing run gives 0.90 dB at worst over the crossings' gain extremes.
 - **Stage current held at its 1.08 V value.** Emulated by the mirror ratio at each corner, stage 2 at its ss_hot current peaked 0.99 dB at ss, 85 C, 1.32 V, but the upper corner at maximum gain fell to 0.974 GHz at tt and 0.916 GHz at ff_cold, where the band needs the full current (single-bench ac). At 1.2 V slow transistors with high passives already peak 1.12 dB at the tail's saturated current, so a supply-independent current alone does not suffice.
 - **Cross pair biased from the tail reference.** A PMOS diode fed by a sink on the tail bias line instead of pb held the cross pair's current within 22% from 1.08 to 1.32 V and left 1.40 dB at ss, 85 C, 1.32 V; the pair's own gm still rises with the tail current. With a share added in proportion to the control current the gain extremes met, but the cross pair ramped up too slowly and the band at ss_hot, 0.25 vdd fell from 0.941 to 0.879 GHz.
 - **Cross pair biased from an rhigh.** A V/R bias from px to stage 2's source midpoint tracked the passives and not the supply (1.18 dB at ss, 85 C, 1.32 V), but rhigh's -2300 ppm/K starved it cold: 0.988 GHz at ss_cold and 0.997 GHz at ff_cold at maximum gain.
@@ -43,6 +43,8 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **Pull-up switched on ictl directly.** A PMOS from vdd with its gate on ictl stayed on well into the pin range at 1.08 V (0.896 GHz at ss_hot, 0.25 vdd). With the diode MPT below it the switch opened at 0.1 uA of control current, before MV conducts, so the cross pair came back while the gain was still at its minimum: the peaking returned just above a pin of 0 V and the gain fell 0.3 dB there (found by the review of this change). MW, a copy of MD, now opens the switch as MV begins to conduct, and the gain rises monotonically from the pin's zero.
 - **Minimum gain with the weaker cross pair.** Less cross pair current lowers its output conductance and the output level, and the minimum gain at ss_hot rose from 57.62 to 57.95 dBOhm. A longer stage-2 source resistor barely moved it, since stage 2's tails in triode shunt RS there. Stage 1's source resistor halves at 3.5 um give 57.54 dBOhm in the closing run. The same pull-up in stage 1 lowered stage 1's output level, put stage 2's tails deeper in triode and gave 59.67 dBOhm.
 - **Cases from the review of the cross pair change.** The plan gave RPX and RPU as 10 and 5 kOhm; in the kit rhigh of 0.5 by 7.4 um is 24 kOhm and 0.5 by 3.7 um 12 kOhm, so px rose 58 to 144 mV, not 60 to 100 mV, and the sheet now gives the measured values. With sf, 85 C, 1.32 V and high passives, a corner in no run, the chain peaked 1.02 dB at minimum gain with RPU at 3.7 um (0.99 dB by the review's reading, which takes the peak above 100 MHz); RPU at 2.5 um gives 0.94 dB there, and 0.99 dB at maximum gain is left (single-bench ac). Near minimum gain the weaker cross pair lowers stage 2's output level by about 40 mV at ss, 85 C, 1.08 V and 57 mV at 1.32 V, which the VGA stage 2 sheet's DC levels give. The band between the gain extremes at ss_hot, already short, lost another 8 MHz at 0.3 vdd in the review's run (passband_high_pins, listed).
+- **Band at maximum gain lost to the cross pair change.** The wider bleeders (106 um) and the narrower cross pair (54 um) of stage 2 took about 1.3% off the upper corner at maximum gain, and typical transistors at 1.08 V (0.989 GHz at 27 C, 0.998 GHz at 85 C) and fast transistors with low passives at 1.2 V (0.986 GHz at -20 C, 0.994 GHz at 27 C) and at 1.14 V, 85 C (0.988 GHz) fell under 1.0 GHz. Undoing both brought back 1.08 dB of peaking at maximum gain with slow transistors at 85 C, 1.32 V. That peaking comes from stage 1, not stage 2: stage 1's own response peaks 1.7 to 1.8 dB at maximum gain with the kit's wcs capacitors, 0.4 to 0.5 dB with typical and none with bcs, and stage 2's roll-off hides it at 1.08 V but not at 1.32 V. The cap_cmim corner (10% either way) moves the neutralization and coupling capacitors but not the transistor capacitance that they work against: slow transistors at 85 C, 1.32 V with high resistors and typical capacitors peaked 0.28 dB instead of 0.90 dB, and fast transistors at -20 C, 1.2 V with low resistors and wcs capacitors reached 1.137 GHz instead of 0.986 GHz. Stage 1's coupling capacitors are now 72 fF (96 fF before), its pair 124 um and its neutralization 71 fF; stage 2's pair is 104 um and its bleeders 100 um again. In single-bench ac runs of the chain (signoff sim, 0.4 pF) the five corners reach 1.005 to 1.015 GHz, every transistor corner at 1.32 V with high passives peaks 0.64 to 0.80 dB at maximum gain (0.74 to 1.03 dB before, sweep below), and the minimum gain at ss_hot is 57.75 dBOhm (57.54 before); the closing run's figures are in the README. Not kept, same bench: stage 2's bleeders at 100 um alone (0.996 GHz at ff, 85 C, 1.14 V, and 1.05 dB with sf at 85 C, 1.32 V, high passives); a supply sensor on the cross pair's gate bias, an NMOS on the output common mode (alone or less a diode) mirrored into px, which drew more current with fast transistors at 1.2 V (5.2 uA) than with slow ones at 1.32 V (3.3 uA) and so weakened the pair where the band needs it; stage 1's cross pair at 46 um (minimum gain 58.21 dBOhm at ss_hot); stage 2's cross pair back at 60 um on top of the kept change (0.4% more band, but 1.084 dB at ss_cold, 0.33 vdd, and 2.29 dB for peaking_pins_high_passives). In make levels the narrower pairs cost a little distortion at ss_hot, 630 uApp: HD2 -29.23 dBc against the -30 dBc design target (-30.08 dBc before), HD3 -34.36 dBc and SNDR 27.92 dB; with stage 2's pair back at 110 um HD2 was -29.65 dBc, with stage 1's back at 130 um -29.28 dBc (single hd3_level runs). No row judges HD2.
+- **Upper corner and peaking over a grid of crossings.** A sweep of 225 crossings, outside CI (tt, ff, ss, sf and fs, each with typical, low (bcs) and high (wcs) passives, at 1.08, 1.14, 1.2, 1.26 and 1.32 V and at -20, 27 and 85 C; signoff sim of the chain's ac deck at both gain extremes with 0.4 pF, on a scratch configuration that lists them, with the drawn TIA), gave on the cells of commit 41de0f2, the change above: peaking 0.80 dB at most (1.028 dB at ff, 85 C, 1.32 V, high passives, on the cells of bbfa323 before it); minimum gain under 58 dBOhm everywhere; maximum gain 75.75 dBOhm with sf, 85 C, 1.08 V and low passives (75.95 before), the only crossing under 76 dBOhm. The upper corner at maximum gain is under 1.0 GHz with fast transistors and low passives at 1.08 V (0.962 to 0.983 GHz) and at 1.14 V below 85 C (0.987 and 0.994 GHz), fs with typical passives at 1.08 V below 85 C (0.983 and 0.993 GHz), ss with typical passives at 1.08 V (0.965 to 0.970 GHz), and with low passives ss up to 1.26 V (0.898 to 0.983 GHz), tt up to 1.2 V (0.922 to 0.981 GHz), fs up to 1.32 V (0.902 to 0.999 GHz) and sf up to 1.14 V (0.947 to 0.979 GHz). Typical transistors with typical passives and every crossing with high passives hold at every supply and temperature. Before the change the same sweep also had typical transistors at 1.08 V, fast transistors up to 1.2 V below 85 C and 1.14 V at 85 C, fs and ss with typical passives up to 1.14 V, and with low passives ss, tt and fs up to 1.32 V and sf up to 1.2 V under 1.0 GHz.
 
 ## Gain control
 
@@ -115,12 +117,12 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **Maximum gain with slow transistors at 85 C and 1.08 V, now met.** 74.27 dBOhm when first run, 75.30 after the third VGA rework, 75.65 with the first-cut cells, and 77.90 dBOhm with low resistors (79.78 typical) once Rf was 1.4 times longer and the VGA's range was moved.
 - **Upper corner with slow transistors, 85 C, 1.08 V and low resistors (crossing, 1.0 GHz), unmet.** Attempt 1, the VGA rework of the second round (bleeder gates from a follower, narrower pair, longer RS): 0.80 to 0.833 GHz at maximum gain. Attempt 2, stage 2 as its own cell with a narrower pair and gate resistors partly of rsil: 0.899 GHz. Attempt 3, the TIA's peaking path resized for bandwidth and the error amplifier's gates taken off the outputs: 0.934 GHz in the closing run. The locked corners reach 1.060 GHz and the other crossings 1.008 GHz or more. The low resistors lower every stage's load and gain-bandwidth at the slow, hot corner, and the VGA's gain spread (7.4 dB at maximum gain) stops more neutralization, which would peak the cold corners first.
 - **Peaking with fast transistors, -20 C, 1.32 V and high resistors (crossing, 1 dB), now met.** Attempt 1, the VGA's output level fixed (R17): the corner simulates at all, with 1.92 dB at minimum gain and 1.63 dB at maximum gain. Attempt 2, gate resistors partly of rsil so that the shunt peaking falls when cold: 1.36 and 1.14 dB. Attempt 3, a smaller source capacitor in stage 1 (30 fF to 18 fF and 14 fF, single-bench ac runs at that crossing): 1.42 to 1.32 and 1.27 dB at minimum gain and unchanged at maximum gain, for 2% of the minimum-gain upper corner at ss_hot, so it was not kept. That round's closing run gave 1.42 and 1.17 dB. This corner has the most stage gain (84.8 dBOhm), so the peaking that the slow, hot corners need for their upper corner is largest here. Both crossing misses come back to the gain spread, which a bias making gm times the load a resistor ratio would narrow; that is a new bias scheme and is listed for its own review.
-- **Upper corner with slow transistors, 85 C, 1.08 V and low resistors, after the gain-control rework.** The rework lowered it from 0.934 to 0.896 GHz (closing crossings run). The gate of the triode device now stops near vdd - 0.15 V instead of at vdd, and the chain lost about 0.7 dB of gain and 3% of band at maximum gain with it. The same cause takes ss with typical resistors (0.965 GHz), ff, 85 C with low resistors (0.979 GHz) and fs (0.974 and 0.999 GHz) under the limit. The cross pair change took 1% more off the band at maximum gain, and the closing run gives 0.884 GHz at ss, 85 C, 1.08 V with low resistors.
+- **Upper corner with slow transistors, 85 C, 1.08 V and low resistors, after the gain-control rework.** The rework lowered it from 0.934 to 0.896 GHz (closing crossings run). The gate of the triode device now stops near vdd - 0.15 V instead of at vdd, and the chain lost about 0.7 dB of gain and 3% of band at maximum gain with it. The same cause takes ss with typical resistors (0.965 GHz), ff, 85 C with low resistors (0.979 GHz) and fs (0.974 and 0.999 GHz) under the limit. The cross pair change took 1% more off the band at maximum gain, and its closing run gave 0.884 GHz at ss, 85 C, 1.08 V with low resistors. The change of stage 1's coupling capacitors and both pairs (VGA notes) gives 0.904 GHz there in the closing run of 41de0f2, and 0.970 to 0.983 GHz at the other crossings that fail; fs at 85 C now holds (1.002 GHz).
 - **Peaking with fast transistors and high resistors, after the gain-control rework.** 1.84 dB at -20 C, 1.32 V and 1.28 dB at 85 C, 1.08 V, both at minimum gain (closing crossings run), against 1.42 and 1.00 dB before. The gain device's gate now follows the source midpoint, so its overlap capacitance, and the switch of the tracking capacitance, add to the source boost at minimum gain. The weaker cross pair near minimum gain (see the VGA notes) brought them to 0.46 / 0.88 dB and 0.32 / 0.57 dB at the gain extremes in the closing run.
-- **Upper corner between the gain extremes (13 pin voltages, 1.0 GHz), unmet.** Attempt 1, the bootstrapped gain device alone: 0.884 GHz at ss_hot and 0.958 GHz at tt. Attempt 2, the gain-tracking source capacitance with a 120 um switch: 0.959 GHz at ss_hot, with 0.94 dB of peaking at ss_cold. Attempt 3, its size and the thresholds traded against the peaking (24 um plates, 60 and 90 um switches, stage 1's threshold at 0.25 and 0.267 vdd, the stage order swapped, a smaller branch in stage 1): 0.914 to 0.968 GHz at ss_hot, each either with peaking near 1 dB at ss_cold or with less band. That round's closing run gave 0.941 GHz at ss_hot, 0.25 vdd, and 0.969, 0.997 and 0.997 GHz at ss_cold, tt and ff_cold. After the cross pair change the closing run gives 0.933 GHz at ss_hot, 0.33 vdd, with 15 of 52 values under 1.0 GHz.
-- **Peaking between the gain extremes (13 pin voltages, 1 dB), unmet.** The attempts are those of the upper corner above, which trade the two rows against each other; the settings that kept every sampled pin under 0.73 dB (stage 1's threshold at 0.25 vdd, or stage 1 first) cost 2 to 4% of band between the extremes. That round's closing run gave 1.016 dB at ss_cold, 0.33 vdd, and the closing run after the cross pair change gives 1.035 dB there.
+- **Upper corner between the gain extremes (13 pin voltages, 1.0 GHz), unmet.** Attempt 1, the bootstrapped gain device alone: 0.884 GHz at ss_hot and 0.958 GHz at tt. Attempt 2, the gain-tracking source capacitance with a 120 um switch: 0.959 GHz at ss_hot, with 0.94 dB of peaking at ss_cold. Attempt 3, its size and the thresholds traded against the peaking (24 um plates, 60 and 90 um switches, stage 1's threshold at 0.25 and 0.267 vdd, the stage order swapped, a smaller branch in stage 1): 0.914 to 0.968 GHz at ss_hot, each either with peaking near 1 dB at ss_cold or with less band. That round's closing run gave 0.941 GHz at ss_hot, 0.25 vdd, and 0.969, 0.997 and 0.997 GHz at ss_cold, tt and ff_cold. After the cross pair change the closing run gave 0.933 GHz at ss_hot, 0.33 vdd, with 15 of 52 values under 1.0 GHz, and after the change of stage 1's coupling capacitors and both pairs the closing run of 41de0f2 gives 0.955 GHz there, with 7 of 52 values under 1.0 GHz.
+- **Peaking between the gain extremes (13 pin voltages, 1 dB), unmet.** The attempts are those of the upper corner above, which trade the two rows against each other; the settings that kept every sampled pin under 0.73 dB (stage 1's threshold at 0.25 vdd, or stage 1 first) cost 2 to 4% of band between the extremes. That round's closing run gave 1.016 dB at ss_cold, 0.33 vdd, the closing run after the cross pair change gave 1.035 dB there, and the closing run of 41de0f2, after the change of stage 1's coupling capacitors and both pairs, gives 1.001 dB.
 - **HD3 at sf, -20 C, 1.08 V, minimum gain, now met.** -26.05 dBc at 500 mVpp with MF at 100 um, -28.74 dBc at 200 um, -27.70 dBc at 150 um (that round's closing crossings run). A PMOS diode as the level shift failed (see the VGA notes). With the cross pair at 40 to 60% of its current at minimum gain the bleeders keep more room on the tone, and the closing run gives -30.59 dBc there and -33.94 dBc at ff, -20 C, 1.32 V with high resistors (-29.998 dBc before).
-- **Peaking between the gain extremes with high passives above 1.08 V (crossings row peaking_pins_high_passives, 1 dB), unmet.** The pin sweep at the slow corners above 1.08 V and at ff, -20 C, 1.32 V with high passives peaks up to 2.26 dB (ff_cold_high_res, 0.42 vdd, closing crossings run) and 2.17 dB at ss, -20 C, 1.32 V, where stage 1 turns on with its source boost while stage 2 runs at high gain. This is the case of peaking_pins grown with the supply and the high passives, and it peaked as much before the cross pair change (1.93 dB at ss, 85 C, 1.32 V, 0.3 vdd in the review's runs). No attempt at it has been made yet.
+- **Peaking between the gain extremes with high passives above 1.08 V (crossings row peaking_pins_high_passives, 1 dB), unmet.** The pin sweep at the slow corners above 1.08 V and at ff, -20 C, 1.32 V with high passives peaks up to 2.26 dB (ff_cold_high_res, 0.42 vdd, closing crossings run) and 2.17 dB at ss, -20 C, 1.32 V, where stage 1 turns on with its source boost while stage 2 runs at high gain. This is the case of peaking_pins grown with the supply and the high passives, and it peaked as much before the cross pair change (1.93 dB at ss, 85 C, 1.32 V, 0.3 vdd in the review's runs). The change of stage 1's coupling capacitors for the band at maximum gain (VGA notes) lowered it to 2.16 dB at ss, -20 C, 1.32 V and 2.14 dB at ff, -20 C, 1.32 V (closing crossings run of 41de0f2). No attempt aimed at it has been made yet.
 
 ## Testbenches
 
