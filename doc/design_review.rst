@@ -230,7 +230,7 @@ Rows R28 to R35 are the review cases of the landed chain that this round answers
      - A copy of MD releases it as MV conducts.
      - Closing runs of f05fd23, band rows.
    * - R51
-     - Stage 2's wider bleeders cost 1.3% of band; tt at 1.08 V and ff at 1.2 V fell under 1.0 GHz.
+     - The cross pair change cost 1.3% of band at maximum gain; tt at 1.08 V and ff at 1.2 V fell under 1.0 GHz.
      - medium
      - Stage 1's coupling capacitors smaller, both pairs narrower, bleeders 100 um.
      - Closing runs of 41de0f2, crossings.

@@ -43,7 +43,7 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **Pull-up switched on ictl directly.** A PMOS from vdd with its gate on ictl stayed on well into the pin range at 1.08 V (0.896 GHz at ss_hot, 0.25 vdd). With the diode MPT below it the switch opened at 0.1 uA of control current, before MV conducts, so the cross pair came back while the gain was still at its minimum: the peaking returned just above a pin of 0 V and the gain fell 0.3 dB there (found by the review of this change). MW, a copy of MD, now opens the switch as MV begins to conduct, and the gain rises monotonically from the pin's zero.
 - **Minimum gain with the weaker cross pair.** Less cross pair current lowers its output conductance and the output level, and the minimum gain at ss_hot rose from 57.62 to 57.95 dBOhm. A longer stage-2 source resistor barely moved it, since stage 2's tails in triode shunt RS there. Stage 1's source resistor halves at 3.5 um give 57.54 dBOhm in the closing run. The same pull-up in stage 1 lowered stage 1's output level, put stage 2's tails deeper in triode and gave 59.67 dBOhm.
 - **Cases from the review of the cross pair change.** The plan gave RPX and RPU as 10 and 5 kOhm; in the kit rhigh of 0.5 by 7.4 um is 24 kOhm and 0.5 by 3.7 um 12 kOhm, so px rose 58 to 144 mV, not 60 to 100 mV, and the sheet now gives the measured values. With sf, 85 C, 1.32 V and high passives, a corner in no run, the chain peaked 1.02 dB at minimum gain with RPU at 3.7 um (0.99 dB by the review's reading, which takes the peak above 100 MHz); RPU at 2.5 um gives 0.94 dB there, and 0.99 dB at maximum gain is left (single-bench ac). Near minimum gain the weaker cross pair lowers stage 2's output level by about 40 mV at ss, 85 C, 1.08 V and 57 mV at 1.32 V, which the VGA stage 2 sheet's DC levels give. The band between the gain extremes at ss_hot, already short, lost another 8 MHz at 0.3 vdd in the review's run (passband_high_pins, listed).
-- **Band at maximum gain lost to the cross pair change.** The wider bleeders (106 um) and the narrower cross pair (54 um) of stage 2 took about 1.3% off the upper corner at maximum gain, and typical transistors at 1.08 V (0.989 GHz at 27 C, 0.998 GHz at 85 C) and fast transistors with low passives at 1.2 V (0.986 GHz at -20 C, 0.994 GHz at 27 C) and at 1.14 V, 85 C (0.988 GHz) fell under 1.0 GHz. Undoing both brought back 1.08 dB of peaking at maximum gain with slow transistors at 85 C, 1.32 V. That peaking comes from stage 1, not stage 2: stage 1's own response peaks 1.7 to 1.8 dB at maximum gain with the kit's wcs capacitors, 0.4 to 0.5 dB with typical and none with bcs, and stage 2's roll-off hides it at 1.08 V but not at 1.32 V. The cap_cmim corner (10% either way) moves the neutralization and coupling capacitors but not the transistor capacitance that they work against: slow transistors at 85 C, 1.32 V with high resistors and typical capacitors peaked 0.28 dB instead of 0.90 dB, and fast transistors at -20 C, 1.2 V with low resistors and wcs capacitors reached 1.137 GHz instead of 0.986 GHz. Stage 1's coupling capacitors are now 72 fF (96 fF before), its pair 124 um and its neutralization 71 fF; stage 2's pair is 104 um and its bleeders 100 um again. In single-bench ac runs of the chain (signoff sim, 0.4 pF) the five corners reach 1.005 to 1.015 GHz, every transistor corner at 1.32 V with high passives peaks 0.64 to 0.80 dB at maximum gain (0.74 to 1.03 dB before, sweep below), and the minimum gain at ss_hot is 57.75 dBOhm (57.54 before); the closing run's figures are in the README. Not kept, same bench: stage 2's bleeders at 100 um alone (0.996 GHz at ff, 85 C, 1.14 V, and 1.05 dB with sf at 85 C, 1.32 V, high passives); a supply sensor on the cross pair's gate bias, an NMOS on the output common mode (alone or less a diode) mirrored into px, which drew more current with fast transistors at 1.2 V (5.2 uA) than with slow ones at 1.32 V (3.3 uA) and so weakened the pair where the band needs it; stage 1's cross pair at 46 um (minimum gain 58.21 dBOhm at ss_hot); stage 2's cross pair back at 60 um on top of the kept change (0.4% more band, but 1.084 dB at ss_cold, 0.33 vdd, and 2.29 dB for peaking_pins_high_passives). In make levels the narrower pairs cost a little distortion at ss_hot, 630 uApp: HD2 -29.23 dBc against the -30 dBc design target (-30.08 dBc before), HD3 -34.36 dBc and SNDR 27.92 dB; with stage 2's pair back at 110 um HD2 was -29.65 dBc, with stage 1's back at 130 um -29.28 dBc (single hd3_level runs). No row judges HD2.
+- **Band at maximum gain lost to the cross pair change.** The wider bleeders (106 um) and the narrower cross pair (54 um) of stage 2 took about 1.3% off the upper corner at maximum gain, and typical transistors at 1.08 V (0.989 GHz at 27 C, 0.998 GHz at 85 C) and fast transistors with low passives at 1.2 V (0.986 GHz at -20 C, 0.994 GHz at 27 C) and at 1.14 V, 85 C (0.988 GHz) fell under 1.0 GHz. Undoing both brought back the peaking at maximum gain with high passives at 1.32 V: 1.08 dB with slow transistors at 85 C, 1.01 and 1.06 dB with slow and fast ones at -20 C. That peaking comes from stage 1, not stage 2: stage 1's own response peaks 1.7 to 1.8 dB at maximum gain at 1.32 V with the kit's wcs capacitors (1.3 to 1.6 dB at 1.08 and 1.2 V), 0.4 to 0.5 dB with typical and none with bcs, and stage 2's roll-off hides it at 1.08 V but not at 1.32 V. The cap_cmim corner (10% either way) moves the neutralization and coupling capacitors but not the transistor capacitance that they work against: slow transistors at 85 C, 1.32 V with high resistors and typical capacitors peaked 0.28 dB instead of 0.90 dB, and fast transistors at -20 C, 1.2 V with low resistors and wcs capacitors reached 1.137 GHz instead of 0.986 GHz. Stage 1's coupling capacitors are now 72 fF (96 fF before), its pair 124 um and its neutralization 71 fF; stage 2's pair is 104 um and its bleeders 100 um again. In single-bench ac runs of the chain (signoff sim, 0.4 pF) the five corners reach 1.005 to 1.015 GHz, every transistor corner at 1.32 V with high passives peaks 0.64 to 0.80 dB at maximum gain (0.74 to 1.03 dB before, sweep below), and the minimum gain at ss_hot is 57.75 dBOhm (57.54 before); the closing run's figures are in the README. Not kept, same bench: stage 2's bleeders at 100 um alone (0.996 GHz at ff, 85 C, 1.14 V, and 1.05 dB with sf at 85 C, 1.32 V, high passives); a supply sensor on the cross pair's gate bias, an NMOS on the output common mode mirrored into px, which with a diode under it drew more current with fast transistors at -20 C, 1.2 V (5.2 uA) than with slow ones at 85 C, 1.32 V (3.3 uA) and so weakened the pair where the band needs it; stage 1's cross pair at 46 um (minimum gain 58.21 dBOhm at ss_hot); stage 2's cross pair back at 60 um on top of the kept change (0.4% more band, but 1.084 dB at ss_cold, 0.33 vdd, and 2.29 dB for peaking_pins_high_passives). In make levels the narrower pairs cost a little distortion at ss_hot, 630 uApp: HD2 -29.23 dBc against the -30 dBc design target (-30.08 dBc before), HD3 -34.36 dBc and SNDR 27.92 dB; with stage 2's pair back at 110 um HD2 was -29.65 dBc, with stage 1's back at 130 um -29.28 dBc (single hd3_level runs). No row judges HD2.
 - **Upper corner and peaking over a grid of crossings.** A sweep of 225 crossings, outside CI (tt, ff, ss, sf and fs, each with typical, low (bcs) and high (wcs) passives, at 1.08, 1.14, 1.2, 1.26 and 1.32 V and at -20, 27 and 85 C; signoff sim of the chain's ac deck at both gain extremes with 0.4 pF, on a scratch configuration that lists them, with the drawn TIA), gave on the cells of commit 41de0f2, the change above: peaking 0.80 dB at most (1.028 dB at ff, 85 C, 1.32 V, high passives, on the cells of bbfa323 before it); minimum gain under 58 dBOhm everywhere; maximum gain 75.75 dBOhm with sf, 85 C, 1.08 V and low passives (75.95 before), the only crossing under 76 dBOhm. The upper corner at maximum gain is under 1.0 GHz with fast transistors and low passives at 1.08 V (0.962 to 0.983 GHz) and at 1.14 V below 85 C (0.987 and 0.994 GHz), fs with typical passives at 1.08 V below 85 C (0.983 and 0.993 GHz), ss with typical passives at 1.08 V (0.965 to 0.970 GHz), and with low passives ss up to 1.26 V (0.898 to 0.983 GHz), tt up to 1.2 V (0.922 to 0.981 GHz), fs up to 1.32 V (0.902 to 0.999 GHz) and sf up to 1.14 V (0.947 to 0.979 GHz). Typical transistors with typical passives and every crossing with high passives hold at every supply and temperature. Before the change the same sweep also had typical transistors at 1.08 V, fast transistors up to 1.2 V below 85 C and 1.14 V at 85 C, fs and ss with typical passives up to 1.14 V, and with low passives ss, tt and fs up to 1.32 V and sf up to 1.2 V under 1.0 GHz.
 
 ## Gain control
