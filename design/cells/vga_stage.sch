@@ -103,7 +103,7 @@ T {CC1 cap_cmim 6.93e-6x6.93e-6
 72 fF couples each gate to the opposite output.
 Stage 1 peaks most with the kit's high capacitors.
 8 um plates peaked the chain 1.28 to 1.38 dB at
-maximum gain with slow, typical and skewed
+maximum gain with slow, fast and sf
 transistors at 1.32 V and high passives} 540 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -40 0 0 {name=CC2 model=cap_cmim w=6.93e-6 l=6.93e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -70 0 1 {name=l31 sig_type=std_logic lab=outp}

@@ -35,7 +35,8 @@ T {MB1 100u/0.3u ng=10
 bleeder, 0.5 to 1.2 mA, so RL can be
 large. Narrow for less drain capacitance:
 at 106 um the upper corner at maximum
-gain was 0.8% lower at every corner} 560 -580 0 0 0.2 0.2 {}
+gain was 0.8 to 0.9% lower at every
+corner run} 560 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -560 0 0 {name=MB2 l=0.3u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -590 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 -560 0 0 {name=l10 sig_type=std_logic lab=pb}
@@ -93,7 +94,8 @@ T {MX1 54u/0.2u ng=6
 keeps its output resistance near 5 kOhm.
 At 60 um the chain peaked 1.08 dB at ss_cold
 at 0.33 vdd (1.00 dB at 54 um), and up to
-0.91 dB at maximum gain at 1.32 V} -240 -60 0 0 0.2 0.2 {}
+0.91 dB at maximum gain at 1.32 V with
+high passives} -240 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -40 0 0 {name=MX2 l=0.2u w=54u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -70 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 -40 0 0 {name=l26 sig_type=std_logic lab=gx2}
