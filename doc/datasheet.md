@@ -79,7 +79,7 @@ The locked corners are those of sign-off run malift: tt, ss_hot, ss_cold and ff_
 
 ## Results at the locked corners
 
-The tables and curves below come from the closing sign-off runs, `make test` inside `bash .ci/run` on a clean clone of f05fd23 on the 8-core machine. The date of each run is that of its report. Every transistor figure comes from ngspice with the drawn and extracted TIA pair in the chain and every other block as a schematic with estimated wire loads. The model rows compare the Verilog-A model, fitted at each corner, with those runs.
+The tables and curves below come from the closing sign-off runs, `make test` inside `bash .ci/run` on a clean clone of 41de0f2 on the 8-core machine, whose figures runs of 0c16baa and 4357ae4 repeated. The date of each run is that of its report. Every transistor figure comes from ngspice with the drawn and extracted TIA pair in the chain and every other block as a schematic with estimated wire loads. The model rows compare the Verilog-A model, fitted at each corner, with those runs.
 
 Sign-off run malift of 2026-12-21 at tt, ss_hot, ss_cold and ff_cold, verdict OPEN.
 
