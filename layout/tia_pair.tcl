@@ -224,7 +224,9 @@ set m4_u [expr {$m5_u + [mos_width $m5_nf] + $well_gap}]
 set m4_end [expr {$m4_u + [mos_width $m4_nf]}]
 set rb_u [expr {$m4_end + 0.31 + 1.6}]
 set rb_end [expr {$rb_u + [res_width $rb_w]}]
-set cd_u [expr {$rb_end + 0.6}]
+# CD's bottom plate 0.8 um beyond RB's edge: 0.43 um from the input's 1.6 um wide Metal5 landing,
+# where the kit asks 0.24 um beside a line wider than 0.39 um (Mn.e)
+set cd_u [expr {$rb_end + 0.8}]
 set cd_end [expr {$cd_u + $cd_w + 1.2}]
 
 # wires on Metal4
