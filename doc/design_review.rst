@@ -234,6 +234,11 @@ Rows R28 to R35 are the review cases of the landed chain that this round answers
      - medium
      - Stage 1's coupling capacitors smaller, both pairs narrower, bleeders 100 um.
      - Closing runs of 41de0f2, crossings.
+   * - R52
+     - On the replica side of the drawn TIA pair, CD's Metal5 bottom plate stood 0.23 um from the input's 1.6 um wide Metal5 landing over a 2.8 um run, under the kit's 0.24 um beside a line wider than 0.39 um (Mn.e). The DRC that signoff runs does not report it.
+     - medium
+     - CD starts 0.8 um beyond RB's edge; the space is 0.43 um.
+     - The space read from the built GDS with KLayout's Python module, outside CI. Closing run of a18536d, tia_pair: DRC and LVS pass, tia_f_high 2.399 GHz.
 
 The reviewer also found sound: the stage at zero control current equals the landed minimum, the corner spread of a stage at a fixed control current (8.4 to 9.7 dB over nine MOS corners at 13 uA, against 2.8 to 13.2 dB at a fixed pin on the landed stage), DC body-effect tracking of MD and MV, MD's headroom, the common-mode split of the control current, the minimum-gain HD3 and the gate node's single pole. It did not test the start-up or stability of the held-level loops or of a constant-gm bias, which were not built.
 

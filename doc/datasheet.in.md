@@ -48,7 +48,7 @@ The input stage is a transconductance-peaking TIA after "Linear Analog Front-End
 
 ## Results at the locked corners
 
-The tables and curves below come from the closing sign-off runs, `make test` inside `bash .ci/run` on a clean clone of 41de0f2 on the 8-core machine, whose figures runs of 0c16baa and 4357ae4 repeated. The date of each run is that of its report. Every transistor figure comes from ngspice with the drawn and extracted TIA pair in the chain and every other block as a schematic with estimated wire loads. The model rows compare the Verilog-A model, fitted at each corner, with those runs.
+The tables and curves below come from the closing sign-off runs, `make test` inside `bash .ci/run` on a clean clone of a18536d on the 8-core machine. The date of each run is that of its report. Every transistor figure comes from ngspice with the drawn and extracted TIA pair in the chain and every other block as a schematic with estimated wire loads. The model rows compare the Verilog-A model, fitted at each corner, with those runs.
 
 {{ table malift }}
 

@@ -16,7 +16,7 @@ The input stage is a transconductance-peaking TIA after "Linear Analog Front-End
 | outp, outn | output | Differential output into 200 fF. The ADC sees a common mode of 0.22 to 0.50 V over the locked corners (0.36 V at tt). |
 | vdd, vss | supply | 1.08 to 1.32 V, ground. |
 
-The levels of iin, outp and outn are the operating points at maximum gain in the dark from the model bench of sign-off run malift at tt, ss_hot, ss_cold and ff_cold, kept as vin and vcm in the model cards below. The current of vgain comes from `make gain_step` of 2026-12-21 (doc/gain_step.md).
+The levels of iin, outp and outn are the operating points at maximum gain in the dark from the model bench of sign-off run malift at tt, ss_hot, ss_cold and ff_cold, kept as vin and vcm in the model cards below. The current of vgain comes from `make gain_step` of 2026-12-24 (doc/gain_step.md).
 
 ## Operating conditions
 
@@ -79,9 +79,9 @@ The locked corners are those of sign-off run malift: tt, ss_hot, ss_cold and ff_
 
 ## Results at the locked corners
 
-The tables and curves below come from the closing sign-off runs, `make test` inside `bash .ci/run` on a clean clone of 41de0f2 on the 8-core machine, whose figures runs of 0c16baa and 4357ae4 repeated. The date of each run is that of its report. Every transistor figure comes from ngspice with the drawn and extracted TIA pair in the chain and every other block as a schematic with estimated wire loads. The model rows compare the Verilog-A model, fitted at each corner, with those runs.
+The tables and curves below come from the closing sign-off runs, `make test` inside `bash .ci/run` on a clean clone of a18536d on the 8-core machine. The date of each run is that of its report. Every transistor figure comes from ngspice with the drawn and extracted TIA pair in the chain and every other block as a schematic with estimated wire loads. The model rows compare the Verilog-A model, fitted at each corner, with those runs.
 
-Sign-off run malift of 2026-12-21 at tt, ss_hot, ss_cold and ff_cold, verdict OPEN.
+Sign-off run malift of 2026-12-24 at tt, ss_hot, ss_cold and ff_cold, verdict OPEN.
 
 | Row | Limit | Typical (tt) | Worst | Where | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -92,7 +92,7 @@ Sign-off run malift of 2026-12-21 at tt, ss_hot, ss_cold and ff_cold, verdict OP
 | Peaking above midband at both gain extremes, 0.4 pF and 1 pF | at most 1 dB | 0.09171 dB (worst of 4, cpd=1e-12 gain=1) | 0.2065 dB | ss_hot cpd=4e-13 gain=1 | +0.794 dB | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
 | HD3 of a 200 MHz tone at 500 mVpp differential output, both gain extremes | at most -30 dBc | -39.05 dBc (worse of 2, cpd=4e-13 gain=0) | -32.69 dBc | ss_cold cpd=4e-13 gain=0 | +2.69 dBc | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
 | Input-referred noise, output noise integrated to 1 GHz over midband transimpedance, maximum gain | at most 0.45 uA | 0.3823 uA | 0.4104 uA | ss_hot cpd=4e-13 gain=1 | +0.0396 uA | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Output offset after the cancellation loop, untrimmed, every mismatch sample | at most 15 mV | 6.865 mV (worst of 40, cpd=4e-13 gain=1 sample 10) | 8.743 mV | ss_hot cpd=4e-13 gain=1 sample 10 | +6.26 mV | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Output offset after the cancellation loop, untrimmed, every mismatch sample | at most 15 mV | 6.865 mV (worst of 40, cpd=4e-13 gain=1 sample 10) | 8.744 mV | ss_hot cpd=4e-13 gain=1 sample 10 | +6.26 mV | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
 | Supply power from a transient, maximum gain | at most 45 mW | 35.22 mW | 35.22 mW | tt cpd=4e-13 gain=1 | +9.78 mW | met | transistors, extracted TIA in the chain | malift: tt |
 | Whole chain on transistors, 80 uApp 200 MHz photocurrent at maximum gain, output swing | at least 400 mV | 777.5 mV | 777.5 mV | tt cpd=4e-13 gain=1 | +378 mV | met | transistors, extracted TIA in the chain | malift: tt |
 | Whole chain on transistors, 80 uApp 200 MHz photocurrent at maximum gain, output swing | at least 400 mV | 777.5 mV | 743.6 mV | ss_hot cpd=4e-13 gain=1 | +344 mV | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
@@ -102,7 +102,7 @@ Sign-off run malift of 2026-12-21 at tt, ss_hot, ss_cold and ff_cold, verdict OP
 | Verilog-A model against the transistors, midband transimpedance at maximum gain | at most 0.5 dB | 0.2601 dB | 0.3026 dB | ss_cold | +0.197 dB | met | model against transistors | malift: tt, ss_hot, ss_cold, ff_cold |
 | SNDR at 500 mVpp output for inputs of 80 to 630 uApp, from the model | at least 21.6 dB | 35.67 dB | 35 dB | ss_hot | +13.4 dB | met (stretch) | model | malift: tt, ss_hot, ss_cold, ff_cold |
 | Upper -3 dB corner with 0.4 pF at 13 pin voltages from 0 to vdd | at least 1 GHz | 1.009 GHz (worst of 13, cpd=4e-13 gain=0.5) | 0.9548 GHz | ss_hot cpd=4e-13 gain=0.3333 | -0.0452 GHz | unmet, listed | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
-| Peaking over the whole response with 0.4 pF at 13 pin voltages from 0 to vdd | at most 1 dB | 0.4133 dB (worst of 13, cpd=4e-13 gain=0.3333) | 1.001 dB | ss_cold cpd=4e-13 gain=0.3333 | -0.0014 dB | unmet, listed | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
+| Peaking over the whole response with 0.4 pF at 13 pin voltages from 0 to vdd | at most 1 dB | 0.4133 dB (worst of 13, cpd=4e-13 gain=0.3333) | 1.001 dB | ss_cold cpd=4e-13 gain=0.3333 | -0.00138 dB | unmet, listed | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
 | Peaking over the whole response with 1 pF at five pin voltages from 0 to vdd | at most 1 dB | 0.09171 dB (worst of 5, cpd=1e-12 gain=1) | 0.2517 dB | ss_hot cpd=1e-12 gain=0.25 | +0.748 dB | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
 | HD3 of a 200 MHz tone at 500 mVpp output for inputs of 630 and 200 uApp, gain pin found on the transistors | at most -30 dBc | -38.12 dBc (worse of 2, cpd=4e-13 ipp=0.00063) | -34.16 dBc | ss_cold cpd=4e-13 ipp=0.00063 | +4.16 dBc | met | transistors, extracted TIA in the chain | malift: tt, ss_hot, ss_cold, ff_cold |
 
@@ -117,7 +117,7 @@ Worst figure of each row at each corner of sign-off run malift, in the row's uni
 | peaking | at most 1 dB | 0.09171 | 0.2065 | 0.1977 | 0.1031 |
 | hd3 | at most -30 dBc | -39.05 | -33.46 | -32.69 | -34.12 |
 | input_noise | at most 0.45 uA | 0.3823 | 0.4104 | 0.3466 | 0.3597 |
-| output_offset | at most 15 mV | 6.865 | 8.743 | 6.293 | 5.532 |
+| output_offset | at most 15 mV | 6.865 | 8.744 | 6.293 | 5.533 |
 | power | at most 45 mW | 35.22 | not run | not run | not run |
 | function_typical | at least 400 mV | 777.5 | not run | not run | not run |
 | function | at least 400 mV | 777.5 | 743.6 | 845.7 | 749.6 |
@@ -133,7 +133,7 @@ Worst figure of each row at each corner of sign-off run malift, in the row's uni
 
 ## Results at the crossings of the ranges
 
-Sign-off run crossings of 2026-12-21 at ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply, tt_low_supply and ff_cold_typ_supply, verdict OPEN.
+Sign-off run crossings of 2026-12-24 at ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply, tt_low_supply and ff_cold_typ_supply, verdict OPEN.
 
 | Row | Limit | Typical (tt) | Worst | Where | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -141,7 +141,7 @@ Sign-off run crossings of 2026-12-21 at ss_hot_typ_res, ss_hot_low_res, ff_hot, 
 | Midband transimpedance at maximum gain at every crossing | at least 76 dBOhm | not run at tt | 76.49 dBOhm | ff_hot cpd=4e-13 gain=1 | +0.49 dBOhm | met | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply, tt_low_supply, ff_cold_typ_supply |
 | Lower -3 dB corner at both gain extremes at every crossing | at most 200 kHz | not run at tt | 32.48 kHz | ff_cold_high_res cpd=4e-13 gain=1 | +168 kHz | met | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply, tt_low_supply, ff_cold_typ_supply |
 | Upper -3 dB corner at both gain extremes at every crossing | at least 1 GHz | not run at tt | 0.9043 GHz | ss_hot_low_res cpd=4e-13 gain=1 | -0.0957 GHz | unmet, listed | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply, tt_low_supply, ff_cold_typ_supply |
-| Peaking over the whole response at both gain extremes, 0.4 pF and 1 pF, at every crossing | at most 1 dB | not run at tt | 0.7769 dB | ss_cold_high_supply cpd=4e-13 gain=1 | +0.223 dB | met | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply, tt_low_supply, ff_cold_typ_supply |
+| Peaking over the whole response at both gain extremes, 0.4 pF and 1 pF, at every crossing | at most 1 dB | not run at tt | 0.7768 dB | ss_cold_high_supply cpd=4e-13 gain=1 | +0.223 dB | met | transistors, extracted TIA in the chain | crossings: ss_hot_typ_res, ss_hot_low_res, ff_hot, ff_hot_high_res, ff_cold_high_res, sf_cold, sf_hot, fs_cold, fs_hot, ss_hot_high_supply, ss_cold_high_supply, ss_typ_supply, tt_low_supply, ff_cold_typ_supply |
 | HD3 of a 200 MHz tone at 500 mVpp output, both gain extremes, fast transistors at -20 C and 1.32 V with high resistors | at most -30 dBc | not run at tt | -34.12 dBc | ff_cold_high_res cpd=4e-13 gain=0 | +4.12 dBc | met | transistors, extracted TIA in the chain | crossings: ff_cold_high_res |
 | Output offset in the dark and at the light for 500 mVpp, minimum gain, fast transistors at 85 C and 1.08 V | at most 15 mV | not run at tt | 3.43 mV | ff_hot cpd=4e-13 gain=0 | +11.6 mV | met | transistors, extracted TIA in the chain | crossings: ff_hot |
 | HD3 of a 200 MHz tone at 500 mVpp output, both gain extremes, skewed process at 1.08 V, cold and hot | at most -30 dBc | not run at tt | -30.61 dBc | sf_cold cpd=4e-13 gain=0 | +0.609 dBc | met | transistors, extracted TIA in the chain | crossings: sf_cold, sf_hot, fs_cold, fs_hot |
@@ -155,7 +155,7 @@ Worst figure of each row at each corner of sign-off run crossings, in the row's 
 | transimpedance_max_gain | at least 76 dBOhm | 78.86 | 76.94 | 76.49 | 80.01 | 84.1 | 80.38 | 77.67 | 81.34 | 78.72 | 82.33 | 84.73 | 83.11 | 79.86 | 80.04 |
 | passband_low | at most 200 kHz | 8.716 | 9.173 | 3.314 | 1.257 | 32.48 | 14.53 | 3.298 | 24.36 | 7.948 | 11.33 | 25.74 | 15.85 | 12.46 | 25.95 |
 | passband_high | at least 1 GHz | 0.9702 | 0.9043 | 0.9833 | 1.128 | 1.252 | 1.027 | 1.033 | 0.9828 | 1.002 | 1.153 | 1.171 | 1.108 | 1.009 | 1.011 |
-| peaking | at most 1 dB | 0.1404 | 0.1864 | 0.2572 | 0.3956 | 0.7323 | 0.1164 | 0.3231 | 0.07015 | 0.1529 | 0.769 | 0.7769 | 0.502 | 0.1227 | 0.1214 |
+| peaking | at most 1 dB | 0.1404 | 0.1864 | 0.2572 | 0.3955 | 0.7322 | 0.1164 | 0.3231 | 0.07015 | 0.1529 | 0.769 | 0.7768 | 0.5019 | 0.1227 | 0.1214 |
 | hd3_fast_cold_high_res | at most -30 dBc | not run | not run | not run | not run | -34.12 | not run | not run | not run | not run | not run | not run | not run | not run | not run |
 | output_offset_fast_hot_light | at most 15 mV | not run | not run | 3.43 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
 | hd3_skewed | at most -30 dBc | not run | not run | not run | not run | not run | -30.61 | -31.3 | -33.93 | -34.12 | not run | not run | not run | not run | not run |
@@ -163,7 +163,7 @@ Worst figure of each row at each corner of sign-off run crossings, in the row's 
 
 ## Drawn TIA pair
 
-Sign-off run tia_pair of 2026-12-21 at tt, ss_hot, ss_cold and ff_cold, verdict PASS.
+Sign-off run tia_pair of 2026-12-24 at tt, ss_hot, ss_cold and ff_cold, verdict PASS.
 
 | Row | Limit | Typical (tt) | Worst | Where | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -173,7 +173,7 @@ Worst figure of each row at each corner of sign-off run tia_pair, in the row's u
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| tia_f_high | at least 2.3 GHz | 3.122 | 2.399 | 2.944 | 3.915 |
+| tia_f_high | at least 2.3 GHz | 3.122 | 2.399 | 2.943 | 3.915 |
 
 ![Drawn TIA pair](tia_pair_layout.png)
 
@@ -308,11 +308,11 @@ The gain moves at the rate at which the control current charges each gate node's
 | Corner | Step | Transimpedance before (dBOhm) | Transimpedance after (dBOhm) | Settles to 0.5 dB (us) | Largest level departure (mV) | Level settles to 5 mV (us) | Status |
 |---|---|---|---|---|---|---|---|
 | tt | 0 to vdd/2 | 54.60 | 76.13 | 0.612 | 18.36 | 26.94 | settled |
-| tt | vdd to vdd/2 | 80.74 | 76.13 | 0.302 | -0.67 | 0.00 | settled |
-| ss_cold | 0 to vdd/2 | 56.60 | 77.70 | 1.110 | 10.01 | 14.50 | settled |
-| ss_cold | vdd to vdd/2 | 83.09 | 77.70 | 0.436 | -0.42 | 0.00 | settled |
+| tt | vdd to vdd/2 | 80.74 | 76.13 | 0.303 | -0.67 | 0.00 | settled |
+| ss_cold | 0 to vdd/2 | 56.60 | 77.70 | 1.112 | 10.01 | 14.50 | settled |
+| ss_cold | vdd to vdd/2 | 83.09 | 77.70 | 0.434 | -0.42 | 0.00 | settled |
 
-Both tables come from `make gain_step` of 2026-12-21 (doc/gain_step.md), on the whole chain with the extracted TIA and 0.4 pF. The transimpedance settles within 0.5 dB in at most 1.110 us (ss_cold, 0 to vdd/2), and the output level within 5 mV in at most 26.94 us (tt, 0 to vdd/2).
+Both tables come from `make gain_step` of 2026-12-24 (doc/gain_step.md), on the whole chain with the extracted TIA and 0.4 pF. The transimpedance settles within 0.5 dB in at most 1.112 us (ss_cold, 0 to vdd/2), and the output level within 5 mV in at most 26.94 us (tt, 0 to vdd/2).
 
 ## Verilog-A model
 
@@ -321,23 +321,23 @@ model/malift.va holds the gain law against vgain, the two pairs of upper poles t
 Corner tt, fitted by the model bench of sign-off run malift:
 
 ```spice
-.model malift_fit malift zt_max=14790.2452 k1=4.40911634 k2=4.10307674 b_deg=31.2054193 v_th1=0.134596952 v_th2=0.454311916 v_s=0.00791406007 f1_hi=1.18597186e+09 f1_lo=1.21794222e+09 f1_bow=-274718190 q1_hi=0.757754755 q1_lo=0.639212584 q1_bow=0.0665810131 f2_hi=1.84580635e+09 f2_lo=2.63556733e+09 f2_bow=203260907 q2_hi=0.560600728 q2_lo=1.48302937 q2_bow=0.0481274246 f_low_max=19986.9174 low_exp=1.03975995 sn=8.74280639e-23 f_c=24763727 f_n=902618733 sv_out=4.12377223e-16 c3_in=28040.1087 c3_out=0.541622887 polarity=-1 vcm=0.361438 vin=0.516359
+.model malift_fit malift zt_max=14790.2434 k1=4.40911607 k2=4.10307689 b_deg=31.2054216 v_th1=0.134596952 v_th2=0.454311918 v_s=0.00791407718 f1_hi=1.18597511e+09 f1_lo=1.21793605e+09 f1_bow=-274719181 q1_hi=0.757749218 q1_lo=0.639211091 q1_bow=0.066582513 f2_hi=1.84575851e+09 f2_lo=2.63555481e+09 f2_bow=203267981 q2_hi=0.560608656 q2_lo=1.48301595 q2_bow=0.0481228505 f_low_max=19986.9121 low_exp=1.03975993 sn=8.74280269e-23 f_c=24763743.4 f_n=902605192 sv_out=4.12377204e-16 c3_in=28041.0302 c3_out=0.541622844 polarity=-1 vcm=0.361438 vin=0.516359
 ```
 
 Corner ss_hot, fitted by the model bench of sign-off run malift:
 
 ```spice
-.model malift_fit malift zt_max=14773.5021 k1=9.44333008 k2=0.83862108 b_deg=30.3465959 v_th1=0.137207212 v_th2=0.333249476 v_s=0.0125966815 f1_hi=887978947 f1_lo=918632785 f1_bow=-147061026 q1_hi=0.713988711 q1_lo=0.659741861 q1_bow=0.140273526 f2_hi=1.37902571e+09 f2_lo=1.93819712e+09 f2_bow=1743839.86 q2_hi=1.06051268 q2_lo=1.459476 q2_bow=-0.203074497 f_low_max=11572.771 low_exp=1.02715281 sn=9.87790331e-23 f_c=16963607.3 f_n=850507981 sv_out=7.18339705e-16 c3_in=343305.641 c3_out=0.583718399 polarity=-1 vcm=0.231862 vin=0.518098
+.model malift_fit malift zt_max=14773.5 k1=9.44332995 k2=0.838621045 b_deg=30.3465977 v_th1=0.137207216 v_th2=0.333249484 v_s=0.0125966796 f1_hi=887973675 f1_lo=918628399 f1_bow=-147057437 q1_hi=0.713983997 q1_lo=0.659740815 q1_bow=0.140273341 f2_hi=1.37901431e+09 f2_lo=1.93818693e+09 f2_bow=1738122.91 q2_hi=1.06052541 q2_lo=1.45946272 q2_bow=-0.203078096 f_low_max=11572.768 low_exp=1.02715281 sn=9.87789935e-23 f_c=16963619.2 f_n=850493240 sv_out=7.18339687e-16 c3_in=343308.453 c3_out=0.583718135 polarity=-1 vcm=0.231862 vin=0.518098
 ```
 
 Corner ss_cold, fitted by the model bench of sign-off run malift:
 
 ```spice
-.model malift_fit malift zt_max=19448.5137 k1=4.36208807 k2=4.4459087 b_deg=37.4439727 v_th1=0.139927524 v_th2=0.437097571 v_s=0.0175478679 f1_hi=943734558 f1_lo=1.07412273e+09 f1_bow=-189947774 q1_hi=0.794213872 q1_lo=0.703259499 q1_bow=0.119444472 f2_hi=1.71758885e+09 f2_lo=2.31962815e+09 f2_bow=213159562 q2_hi=0.731950446 q2_lo=1.81160974 q2_bow=-0.0464781399 f_low_max=24588.8357 low_exp=1.06794234 sn=6.73712046e-23 f_c=25446638.5 f_n=880812374 sv_out=4.57369498e-16 c3_in=247405.81 c3_out=0.645715588 polarity=-1 vcm=0.22426 vin=0.588766
+.model malift_fit malift zt_max=19448.5118 k1=4.36208791 k2=4.44590878 b_deg=37.4439735 v_th1=0.139927524 v_th2=0.43709757 v_s=0.0175478667 f1_hi=943732640 f1_lo=1.07411743e+09 f1_bow=-189945545 q1_hi=0.794208053 q1_lo=0.703258161 q1_bow=0.119446104 f2_hi=1.71755667e+09 f2_lo=2.31961611e+09 f2_bow=213157168 q2_hi=0.731961781 q2_lo=1.81159268 q2_bow=-0.0464860011 f_low_max=24588.8295 low_exp=1.06794231 sn=6.73711636e-23 f_c=25446659.6 f_n=880798727 sv_out=4.57369475e-16 c3_in=247410.795 c3_out=0.645715323 polarity=-1 vcm=0.22426 vin=0.588766
 ```
 
 Corner ff_cold, fitted by the model bench of sign-off run malift:
 
 ```spice
-.model malift_fit malift zt_max=13610.3784 k1=4.64021789 k2=4.28490545 b_deg=46.4776125 v_th1=0.633424813 v_th2=0.245096464 v_s=0.0258213134 f1_hi=1.37423689e+09 f1_lo=1.46408e+09 f1_bow=-279859828 q1_hi=0.717140164 q1_lo=0.62840343 q1_bow=0.0128142343 f2_hi=2.59164634e+09 f2_lo=3.33073324e+09 f2_bow=263170701 q2_hi=0.421738763 q2_lo=1.49350245 q2_bow=0.0185580438 f_low_max=36382.6473 low_exp=1.10443126 sn=9.87310445e-23 f_c=22543641.7 f_n=8.81048873e+14 sv_out=3.19560532e-16 c3_in=82712.6161 c3_out=0.661560876 polarity=-1 vcm=0.500844 vin=0.504931
+.model malift_fit malift zt_max=13610.3775 k1=4.28490547 k2=4.64021786 b_deg=46.4776126 v_th1=0.245096465 v_th2=0.633424814 v_s=0.0258213142 f1_hi=1.37423941e+09 f1_lo=1.46407228e+09 f1_bow=-279860558 q1_hi=0.71713779 q1_lo=0.628401981 q1_bow=0.0128145849 f2_hi=2.59155383e+09 f2_lo=3.33071757e+09 f2_bow=263190075 q2_hi=0.421747559 q2_lo=1.49349025 q2_bow=0.0185541116 f_low_max=36382.6385 low_exp=1.10443122 sn=9.87124838e-23 f_c=22547811.3 f_n=8.81048873e+14 sv_out=3.19564278e-16 c3_in=82710.8434 c3_out=0.661560869 polarity=-1 vcm=0.500844 vin=0.504931
 ```

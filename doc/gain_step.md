@@ -22,15 +22,15 @@ We take the final value at the end of the record. A settling time runs from the 
 | Corner | Step | Transimpedance before (dBOhm) | Transimpedance after (dBOhm) | Settles to 0.5 dB (us) | Level before (mV) | Level after (mV) | Largest departure (mV) | Settles to 5 mV (us) | Record (us) | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 0 to vdd/2 | 54.60 | 76.13 | 0.612 | 1.71 | 1.72 | 18.36 | 26.94 | 150.5 | settled |
-| tt | vdd to vdd/2 | 80.74 | 76.13 | 0.302 | 1.72 | 1.72 | -0.67 | 0.00 | 150.5 | settled |
-| ss_cold | 0 to vdd/2 | 56.60 | 77.70 | 1.110 | 0.99 | 0.92 | 10.01 | 14.50 | 150.5 | settled |
-| ss_cold | vdd to vdd/2 | 83.09 | 77.70 | 0.436 | 1.00 | 0.99 | -0.42 | 0.00 | 150.5 | settled |
+| tt | vdd to vdd/2 | 80.74 | 76.13 | 0.303 | 1.72 | 1.72 | -0.67 | 0.00 | 150.5 | settled |
+| ss_cold | 0 to vdd/2 | 56.60 | 77.70 | 1.112 | 0.99 | 0.92 | 10.01 | 14.50 | 150.5 | settled |
+| ss_cold | vdd to vdd/2 | 83.09 | 77.70 | 0.434 | 1.00 | 0.99 | -0.42 | 0.00 | 150.5 | settled |
 
-The transimpedance settles slowest at ss_cold for the step from 0 to vdd/2, in 1.110 us. The output level takes longest at tt for the step from 0 to vdd/2, 26.94 us. A departure smaller than 5 mV counts as settled at once.
+The transimpedance settles slowest at ss_cold for the step from 0 to vdd/2, in 1.112 us. The output level takes longest at tt for the step from 0 to vdd/2, 26.94 us. A departure smaller than 5 mV counts as settled at once.
 
 ## Runs
 
-`make gain_step` made these figures on 2026-12-21. It adds the bench to a copy of signoff/malift.toml, with measure/gain_step.py as its post command, and runs both steps of each corner in parallel.
+`make gain_step` made these figures on 2026-12-24. It adds the bench to a copy of signoff/malift.toml, with measure/gain_step.py as its post command, and runs both steps of each corner in parallel.
 
 ```
 signoff sim build/signoff/gain_step/malift.toml gain_step -j 2 --corner tt --at gain=0,1 --out build/signoff/gain_step/tt
