@@ -37,7 +37,7 @@ An error amplifier integrates the output offset on 20 pF and steers the tail of 
 
 ## Results
 
-The [datasheet](doc/datasheet.md) holds the full results by corner, the pins and operating conditions, the gain law against the pin, the curves and the model's parameters at each corner. The short table below gives figures from the closing sign-off runs of 2026-12-21 (`make test` inside `bash .ci/run` on a clean clone of 41de0f2, on the 8-core machine, 9 min 15 s), worst over the corners tt, ss_hot, ss_cold and ff_cold, with the drawn and extracted TIA pair in the chain and every other cell as a schematic; the corner and condition of each worst figure are given. Every HD3 figure is taken with the output at 500 to 505 mVpp. The model's rows compare the Verilog-A model, fitted at each corner, with those transistor runs. The crossing rows come from `signoff run signoff/crossings.toml`, which holds a selection of the crossings of the specification's ranges that no locked corner covers, not all of them, sf and fs among them, also with the drawn TIA.
+The [datasheet](doc/datasheet.md) holds the full results by corner, the pins and operating conditions, the gain law against the pin, the curves and the model's parameters at each corner. The short table below gives figures from the closing sign-off runs of 2026-12-24 (`make test` inside `bash .ci/run` on a clean clone of a18536d, on the 8-core machine, 15 min 4 s with `make levels` running beside it), worst over the corners tt, ss_hot, ss_cold and ff_cold, with the drawn and extracted TIA pair in the chain and every other cell as a schematic; the corner and condition of each worst figure are given. Every HD3 figure is taken with the output at 500 to 505 mVpp. The model's rows compare the Verilog-A model, fitted at each corner, with those transistor runs. The crossing rows come from `signoff run signoff/crossings.toml`, which holds a selection of the crossings of the specification's ranges that no locked corner covers, not all of them, sf and fs among them, also with the drawn TIA.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|

@@ -99,7 +99,7 @@ Failures met while bringing up the first-cut chain, each with its cause and fix.
 - **Row current in a thin source band.** A 0.9 um Metal3 source band cannot carry the 4.9 mA of M4 and M5. Metal5 plates over the rows, fed by Metal4 pieces, carry it.
 - **Via3 wider than its wire.** A Via3 wider than the 2 um out wire on a resistor head gave M4.b spacing errors, so Via3 is limited to the wire width.
 - **Feed piece drawn backwards.** A feed piece whose computed end fell before its start was drawn as a short piece across the vdd wire and shorted invert to vdd. It was removed.
-- **Input landing beside CD.** On the replica side the input's 1.6 um wide Metal5 landing runs 2.8 um beside CD's Metal5 bottom plate. The kit asks 0.24 um there (Mn.e: beside a line wider than 0.39 um, over a run of more than 1.0 um), and the DRC decks that signoff runs do not report this space, so the script keeps it by placement: CD starts 0.8 um beyond RB's edge, 0.43 um from the landing. At 0.6 um the space was 0.23 um.
+- **Input landing beside CD.** On the replica side the input's 1.6 um wide Metal5 landing runs 2.8 um beside CD's Metal5 bottom plate. The kit asks 0.24 um there (Mn.e: beside a line wider than 0.39 um, over a run of more than 1.0 um), and the DRC decks that signoff runs do not report this space, so the script keeps it by placement: CD starts 0.8 um beyond RB's edge, 0.43 um from the landing.
 - **Capacitors above 8 pF.** The kit's cap_cmim PCell stops at 8 pF (cmim_maxC in its technology file). The VGA's 16 pF tail-gate capacitor is two cells for that reason. C_int (20 pF), Cy (10 pF), the servo's 15 pF, the steering tail's and tail gate's 10 pF and ref_filter's 10 pF are single schematic instances above the limit, and each must be split when its cell is drawn.
 
 ## Verilog-A model
